@@ -1,0 +1,53 @@
+* ramp_comp: transconductor, ramp pair and both comparators with the bias, at a set
+* differential input (gm input driven from the bench at the amplifier's output CM of 1.0 V).
+* Prints di/I, each side's crossing time after reset release, the pulse (tB - tA), the ramp
+* node's whole capacitance from its slope, and each comparator's delay past its ramp crossing.
+.param vdiff=0.1
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vref vref_pin 0 0.8
+Rref vref_pin vref 1k
+Xb vdd 0 en vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc ovf_bias
+* the amplifier's load on IB_AMP, and the loop's on IR_TDC (NMOS diodes)
+Xda ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdt ir_tdc ir_tdc 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* VREF branches of the comparators (as in ovf_analog): 20 kOhm res_high_po and 4 pF MIM each
+Xra vref vra 0 sky130_fd_pr__res_high_po_0p35 l=20
+Xca vra 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=45
+Xrb vref vrb 0 sky130_fd_pr__res_high_po_0p35 l=20
+Xcb vrb 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=45
+* differential input about 1.0 V
+Vip ip 0 {1.0+vdiff/2}
+Vin in 0 {1.0-vdiff/2}
+Xg vdd 0 ip in dpg dng ir_gm ovf_gm
+Vmp dp dpg 0
+Vmn dn dng 0
+Vrst rst0 0 pulse({vdd} 0 200n 100p 100p 1u 2u)
+Rrst rst0 rst 50
+Xc vdd 0 dp dn rst vra vrb ib_cas ib_cmpa ib_cmpb ca cb ovf_core
+Cla ca 0 5f
+Clb cb 0 5f
+.control
+set num_threads=1
+op
+let ip_ua = i(vmp)*1e6
+let in_ua = i(vmn)*1e6
+let di_i = (ip_ua - in_ua)/(ip_ua + in_ua)
+print ip_ua in_ua di_i v(dp) v(dn) v(xg.sp) v(xc.xr.vcp) v(xc.xr.sa)
+tran 5p 300n 150n
+meas tran ta trig v(rst) val=0.9 fall=1 targ v(ca) val=0.9 rise=1
+meas tran tb trig v(rst) val=0.9 fall=1 targ v(cb) val=0.9 rise=1
+meas tran xa when v(xc.rampa)=0.8 rise=1
+meas tran xb when v(xc.rampb)=0.8 rise=1
+meas tran sa1 when v(xc.rampa)=0.3 rise=1
+meas tran sa2 when v(xc.rampa)=0.6 rise=1
+meas tran ca_t when v(ca)=0.9 rise=1
+let slope_a = 0.3/(sa2 - sa1)
+let cnode_pf = 4*op1.ip_ua*1e-6/slope_a*1e12
+let pulse_ns = (tb - ta)*1e9
+let ta_ns = ta*1e9
+let tb_ns = tb*1e9
+let dly_a_ps = (ca_t - xa)*1e12
+print op1.di_i ta_ns tb_ns pulse_ns cnode_pf dly_a_ps
+.endc
+.end

@@ -1,0 +1,75 @@
+* ovf_bias: beta-multiplier reference with start-up and power-down, and the VREF/R current loop.
+*
+* Ports: VDD VSS EN VREF IB_AMP IB_CMPA IB_CMPB IB_CAS IR_GM IR_TDC
+*   IB_*  : 5 uA sourced into each block's NMOS diode (beta multiplier, PMOS mirror copies)
+*   IR_GM : 10 uA sourced into the transconductor's tail diode, = VREF/R_B: di/I becomes a ratio of
+*           res_high_po resistors (R_B against the transconductor's R_deg), finding B2
+*   IR_TDC: 5 uA of the same VREF/R law, for the loop's shrink pair if it is current-starved
+* EN high runs; EN low pulls every PMOS gate line to VDD and every NMOS gate line to VSS (< 0.1 uA).
+* Sizes from build/tables (oveflux/tables.py): pfet_01v8_lvt L=2 gives about 0.5 uA/um at
+* gm/ID 8.5 (|VGS| 0.66 V at tt), so W=10 puts 5 uA at gm/ID 8.5; nfet_01v8_lvt L=2 gives
+* 1.2 uA/um at gm/ID 13.
+.subckt ovf_bias VDD VSS EN VREF IB_AMP IB_CMPA IB_CMPB IB_CAS IR_GM IR_TDC
+
+* ---- enable: ENB = not EN (minimum inverter, it switches once per power-up)
+XEI1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XEI2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- beta multiplier, I = 5 uA: N1 diode 1 unit, N2 four units over RS (ratio 4, finding: the
+* 4 units are separate instances so they mismatch independently)
+XN1 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2A PB NB NS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2B PB NB NS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2C PB NB NS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2D PB NB NS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* RS: dVGS of a 1:4 pair in moderate inversion (gm/ID 13-18 at 5 uA) is about 65 mV: RS ~ 13 kOhm;
+* res_high_po_0p35 measures 1.0 kOhm per um of length at tt (dev sweep), so l=15 (5.0 uA at tt in benches/bias.sp)
+XRS NS VSS VSS sky130_fd_pr__res_high_po_0p35 l=15
+* PMOS mirror: P3 feeds N1, P4 is the diode on the N2 side; L=2 for output resistance
+XP3 NB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XP4 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* decoupling of the PMOS gate line against supply steps (MIM, 0.5 pF)
+XCPB PB VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* ---- start-up: SU sits high (weak always-on PMOS) until the multiplier runs; then N1's gate
+* line (NB ~ 0.5 V) turns on NSU2, which pulls SU low and turns the injector NSU3 off.
+* PSU1: W/L = 0.42/20, a few hundred nA at most: the start-up's only standing current
+XPSU0 SUP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPSU1 SU VSS SUP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNSU2 SU NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NSU3 injects into the PMOS diode line PB (pulls it down), which starts both branches
+XNSU3 PB SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* power-down (EN low): PB to VDD by a PMOS gated by EN, NB and SU to VSS by NMOS gated by ENB
+XPPD1 PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNPD1 NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNPD2 SU ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- copies, 5 uA each (same device as P3/P4)
+XPAMP IB_AMP PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPCA IB_CMPA PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPCB IB_CMPB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPCAS IB_CAS PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPOTA OTAT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ---- VREF/R loop: a PMOS-input OTA would need 0.8 + |VGS| + Vdsat < 1.62 V (it does not at
+* ss_cold), so the OTA takes its 5 uA tail from the PMOS copy above into an NMOS tail mirror.
+XNOTD OTAT OTAT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNOTT OTS OTAT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pair, lvt NMOS, gm/ID ~ 18 at 2.5 uA each (W=8 L=1): inputs near 0.8 V
+XNOA OTM VREF OTS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNOB OTO RX OTS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* load mirror, lvt PMOS L=1: OTO rises when VREF > RX
+XPOA OTM OTM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPOB OTO OTM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dominant pole at OTO (the OTA output drives only the follower's gate): 1 pF MIM
+XCOT OTO VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* follower NR forces VREF across RB: I_R = 0.8 V / 80 kOhm = 10 uA
+XNR PR OTO RX VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRB RX VSS VSS sky130_fd_pr__res_high_po_0p35 l=80
+XNRPD OTO ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* PMOS diode of the VREF/R current, 10 uA: W=20 L=2 keeps gm/ID near 8.5 as above
+XPR PR PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPRPD PR EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPGM IR_GM PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPTDC IR_TDC PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends ovf_bias

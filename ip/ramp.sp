@@ -1,0 +1,55 @@
+* ovf_ramp: twin wide-swing cascode mirrors charging MIM ramp capacitors, with reset switches.
+*
+* Ports: VDD VSS DP DN RAMPA RAMPB RST IBC
+*   DP, DN : the mirror input diodes; the transconductor sinks I+di from DP and I-di from DN
+*   RAMPA  : charged by K*(I+di), RAMPB by K*(I-di), K = 4 (four unit output devices each side)
+*   RST    : high holds both ramps at VSS
+*   IBC    : 5 uA sourced by the bias block, sets the cascode gate VCP
+* T0 = C_node*VREF/(K*I): C_node (MIM, comparator gate, junctions, wire) is set from the loop's
+* measured shrink per pass so that full scale gives 205 counts at tt (architecture.md).
+.subckt ovf_ramp VDD VSS DP DN RAMPA RAMPB RST IBC
+* ---- cascode bias: 5 uA into an NMOS diode, mirrored 1:1 to pull from a narrow PMOS diode.
+* VCP = VDD - |VGS(W=2 L=1 at 5 uA)|: that device runs at 2.5 uA/um, about 4.5x the units' 0.55,
+* which leaves the mirror devices about 0.15 V of VDS above their VDSAT (0.1 V at gm/ID 11.5)
+XNB IBC IBC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNBM VCP IBC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPBC VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- side A. Mirror devices pfet_01v8_lvt W=20 L=1: 11 uA at 0.55 uA/um, gm/ID 11.5,
+* |VGS| 0.57 V at tt (gmid_pfet_01v8_lvt_L1.0_tt), about 0.75 V at ss_cold: DP stays near
+* 0.8 V at 1.62 V, above the transconductor's sources (design review L1). L=1 and 20 um^2 a unit
+* for a ratio mismatch near 0.1% (1 sigma) over four output units.
+XMA0 SA0 DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCA0 DP VCP SA0 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMA1 SA DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMA2 SA DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMA3 SA DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMA4 SA DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* output cascode: four units' worth in one W=80 device (L=0.5: its mismatch only moves VDS)
+XCA1 RAMPA VCP SA VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* ramp capacitor: four MIM units of 11 x 11 um (0.25 pF each at 2 fF/um^2; first cut, set
+* from the loop bench below), drawn common-centroid with side B
+XCRA1 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCRA2 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCRA3 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCRA4 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* reset switch: W=2 L=0.15 holds the ramp within ~50 mV of VSS against 44 uA
+XSA RAMPA RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- side B, the mirror image
+XMB0 SB0 DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCB0 DN VCP SB0 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMB1 SB DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMB2 SB DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMB3 SB DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMB4 SB DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCB1 RAMPB VCP SB VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XCRB1 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCRB2 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCRB3 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCRB4 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XSB RAMPB RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* estimated wire load of each ramp net (about 100 um of met2 to the comparator)
+CWA RAMPA VSS 10f
+CWB RAMPB VSS 10f
+.ends ovf_ramp

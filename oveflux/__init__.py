@@ -1,0 +1,1 @@
+"""Oveflux design scripts: sizing tables and calibration."""
