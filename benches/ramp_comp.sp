@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vref vref_pin 0 0.8
 Rref vref_pin vref 1k
-Xb vdd 0 en vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc ovf_bias
+Xb vdd 0 en vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc rx rx ovf_bias
 * the amplifier's load on IB_AMP, and the loop's on IR_TDC (NMOS diodes)
 Xda ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdt ir_tdc ir_tdc 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

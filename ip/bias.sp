@@ -1,15 +1,18 @@
 * ovf_bias: beta-multiplier reference with start-up and power-down, and the VREF/R current loop.
 *
-* Ports: VDD VSS EN VREF IB_AMP IB_CMPA IB_CMPB IB_CAS IR_GM IR_TDC
+* Ports: VDD VSS EN VREF IB_AMP IB_CMPA IB_CMPB IB_CAS IR_GM IR_TDC RXF RXS
 *   IB_*  : 5 uA sourced into each block's NMOS diode (beta multiplier, PMOS mirror copies)
 *   IR_GM : 10 uA sourced into the transconductor's tail diode, = VREF/R_B: di/I becomes a ratio of
 *           res_high_po resistors (R_B against the transconductor's R_deg), finding B2
 *   IR_TDC: 5 uA of the same VREF/R law, for the loop's shrink pair if it is current-starved
+*   RXF, RXS: the VREF/R loop's forced node (follower source and R_B) and the OTA input that
+*           senses it; the level above joins them, and the loop-gain bench breaks the loop there
+*           (a gate: the break does not load the loop)
 * EN high runs; EN low pulls every PMOS gate line to VDD and every NMOS gate line to VSS (< 0.1 uA).
 * Sizes from build/tables (oveflux/tables.py): pfet_01v8_lvt L=2 gives about 0.5 uA/um at
 * gm/ID 8.5 (|VGS| 0.66 V at tt), so W=10 puts 5 uA at gm/ID 8.5; nfet_01v8_lvt L=2 gives
 * 1.2 uA/um at gm/ID 13.
-.subckt ovf_bias VDD VSS EN VREF IB_AMP IB_CMPA IB_CMPB IB_CAS IR_GM IR_TDC
+.subckt ovf_bias VDD VSS EN VREF IB_AMP IB_CMPA IB_CMPB IB_CAS IR_GM IR_TDC RXF RXS
 
 * ---- enable: ENB = not EN (minimum inverter, it switches once per power-up)
 XEI1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -51,25 +54,29 @@ XPCB IB_CMPB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20
 XPCAS IB_CAS PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPOTA OTAT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* ---- VREF/R loop: a PMOS-input OTA would need 0.8 + |VGS| + Vdsat < 1.62 V (it does not at
-* ss_cold), so the OTA takes its 5 uA tail from the PMOS copy above into an NMOS tail mirror.
+* ---- VREF/R loop. A PMOS pass device (PG) forces VREF across R_B: an NMOS follower with a PMOS
+* diode above it would need |VGS_P| + VDS_N + 0.8 V, which 1.62 V at ss_cold does not give (the
+* first cut did that and lost its loop gain there: docs/notes/bias-vref-loop-headroom.md).
+* The OTA takes its 5 uA tail from the PMOS copy above into an NMOS tail mirror.
 XNOTD OTAT OTAT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNOTT OTS OTAT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pair, lvt NMOS, gm/ID ~ 18 at 2.5 uA each (W=8 L=1): inputs near 0.8 V
-XNOA OTM VREF OTS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNOB OTO RX OTS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* load mirror, lvt PMOS L=1: OTO rises when VREF > RX
+* pair, lvt NMOS, gm/ID ~ 18 at 2.5 uA each (W=8 L=1): inputs near 0.8 V; the diode side senses
+* RXS, so PG rises (less current) when RXS is above VREF
+XNOA OTM RXS OTS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNOB PG VREF OTS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* load mirror, lvt PMOS L=1
 XPOA OTM OTM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPOB OTO OTM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dominant pole at OTO (the OTA output drives only the follower's gate): 1 pF MIM
-XCOT OTO VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* follower NR forces VREF across RB: I_R = 0.8 V / 80 kOhm = 10 uA
-XNR PR OTO RX VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB RX VSS VSS sky130_fd_pr__res_high_po_0p35 l=80
-XNRPD OTO ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* PMOS diode of the VREF/R current, 10 uA: W=20 L=2 keeps gm/ID near 8.5 as above
-XPR PR PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPRPD PR EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPGM IR_GM PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPTDC IR_TDC PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPOB PG OTM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dominant pole on the PMOS gate line PG (to VDD, so supply steps move gate and source together):
+* 2 pF MIM puts unity gain near 10 MHz, well below the R_B node's pole (80 kOhm with ~50 fF)
+XCPG PG VDD sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* pass device: pfet_01v8_lvt W=20 L=2 at 10 uA (gm/ID ~ 8.5, gmid_pfet_01v8_lvt_L2.0_tt), its
+* drain at 0.8 V leaves it 0.8 V of VDS at 1.62 V
+XPR RXF PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* R_B: I_R = 0.8 V / 80 kOhm = 10 uA (res_high_po_0p35 at 1.0 kOhm/um)
+XRB RXF VSS VSS sky130_fd_pr__res_high_po_0p35 l=80
+XPRPD PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* copies of the pass device: 10 uA to the transconductor's tail, 5 uA to the loop
+XPGM IR_GM PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPTDC IR_TDC PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends ovf_bias

@@ -1,0 +1,28 @@
+* bias_loop: loop gain of the VREF/R loop (OTA, follower NR, R_B) by voltage injection at the
+* OTA's sensing gate (RXS), where the loop's impedance ratio is that of a gate: T = -v(rxf)/v(rxs).
+* Prints pm_bias (deg) and the unity-gain frequency. Run time at tt: under 2 s.
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vref vref_pin 0 0.8
+Rref vref_pin vref 20k
+Xcr vref 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=45
+Xb vdd 0 en vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc rxf rxs ovf_bias
+Vinj rxs rxf dc 0 ac 1
+.include benches/bias_loads.inc
+.control
+set num_threads=1
+ac dec 40 1k 10g
+let t = -v(rxf)/v(rxs)
+let tmag = abs(t)
+let tph = cph(t)*180/pi
+print tmag[0] tph[0]
+meas ac fu when tmag=1 fall=1
+meas ac phu find tph at=fu
+let pm = 180 + phu
+let tdc = tmag[0]
+let fu_mhz = fu/1e6
+echo "pm_bias = $&pm"
+echo "fu_bias_mhz = $&fu_mhz"
+echo "t0_bias = $&tdc"
+.endc
+.end

@@ -1,0 +1,35 @@
+* startup: the reference from a 1 us supply ramp (0 to {vdd} through 0.5 Ohm), EN tied high.
+* t95_us is the later of two times: when the beta-multiplier copy (IB_AMP) and when the VREF/R
+* copy (IR_GM) last enter their 5% band about the value at 40 us, and stay there.
+* Run time at tt: about 2 s.
+Vsup sup 0 pwl(0 0 1u {vdd})
+Rsup sup vdd 0.5
+Ren vdd en 1k
+Vref vref_pin 0 0.8
+Rref vref_pin vref 20k
+Xcr vref 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=45
+Xb vdd 0 en vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc rx rx ovf_bias
+.include benches/bias_loads.inc
+.control
+set num_threads=1
+tran 10n 40u
+let ia = i(vm_amp)
+let ig = i(vm_gm)
+let ia_end = ia[length(ia)-1]
+let ig_end = ig[length(ig)-1]
+let ea = abs(ia/ia_end - 1)
+let eg = abs(ig/ig_end - 1)
+meas tran ta when ea=0.05 cross=last
+meas tran tg when eg=0.05 cross=last
+if ta > tg
+  let t95 = ta*1e6
+else
+  let t95 = tg*1e6
+end
+let ia_ua = ia_end*1e6
+let ig_ua = ig_end*1e6
+echo "t95_us = $&t95"
+echo "ib_final_ua = $&ia_ua"
+echo "ir_final_ua = $&ig_ua"
+.endc
+.end
