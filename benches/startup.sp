@@ -1,6 +1,7 @@
 * startup: the reference from a 1 us supply ramp (0 to {vdd} through 0.5 Ohm), EN tied high.
 * t95_us is the later of two times: when the beta-multiplier copy (IB_AMP) and when the VREF/R
-* copy (IR_GM) last enter their 5% band about the value at 40 us, and stay there.
+* copy (IR_GM) last enter their 5% band about the value at 40 us, and stay there; a reference that
+* never started reads 40 (the window's end).
 * Run time at tt: about 2 s.
 Vsup sup 0 pwl(0 0 1u {vdd})
 Rsup sup vdd 0.5
@@ -25,6 +26,12 @@ if ta > tg
   let t95 = ta*1e6
 else
   let t95 = tg*1e6
+end
+* a reference that never started (final current under 20% of its 5 uA and 10 uA design values)
+* has not settled anywhere in the window: its figure is the window's end
+if (ia_end lt 1e-6) or (ig_end lt 2e-6)
+  let t95 = 40
+  echo "reference_stuck = 1"
 end
 let ia_ua = ia_end*1e6
 let ig_ua = ig_end*1e6

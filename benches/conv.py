@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Command bench conv10 / conv1: the whole converter on transistors at +-0.05, 0.3, 0.5, 0.75 and
+1 of full scale, one short ngspice run a field, four at a time (one thread each), calibrated by
+oveflux.calibrate. Prints fs_code (at +FS and at -FS), function_ok, cal_err_pct and power_mw,
+and each field's code and run time. Exits non-zero when any simulation fails.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from oveflux import conv  # noqa: E402
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--range", type=int, choices=(10, 1), required=True, help="full scale in mT")
+    ap.add_argument("--workers", type=int, default=4)
+    args = ap.parse_args()
+    try:
+        codes, seconds, pwr = conv.convert(args.range, workers=args.workers)
+        fig = conv.figures(codes)
+    except Exception as exc:  # any failure is a failed bench, never a figure
+        print(f"conv{args.range}: {exc}", file=sys.stderr)
+        return 1
+    for f in sorted(codes):
+        tag = f"{f:+.2f}".replace("+", "p").replace("-", "m").replace(".", "_")
+        print(f"code_{tag} = {codes[f]}")
+        print(f"secs_{tag} = {seconds[f]:.1f}")
+    for v in fig["fs_code"]:
+        print(f"fs_code = {v:g}")
+    print(f"function_ok = {fig['function_ok']}")
+    print(f"cal_err_pct = {fig['cal_err_pct']:.4f}")
+    print(f"power_mw = {pwr:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,41 @@
+* ovf_analog: every analog block of Oveflux, and the three VREF branches.
+*
+* Ports: VDD VSS INP INN VREF EN_A RANGE_A RAMP_RST TDC_EN CNT_CLR Q0 Q1 Q2 SIGN LOOP_ACT
+*   INP, INN : the sensor (CM 0.9 V, +-100 mV differential at full scale on the 10 mT range)
+*   VREF     : 0.8 V from the pin; 2 pF MIM decoupling here, then one RC branch for each
+*              comparator and one for the amplifier's CMFB (design review O4, B5): 20 kOhm
+*              res_high_po and 4 pF MIM each (tau 80 ns; one comparator's ~10 fC kick moves its
+*              own branch by 2.5 mV and the other's by a 1/(1+R_branch/R_pin) share of the pin's
+*              0.25 mV, which its 4 pF filters further)
+*   EN_A, RANGE_A, RAMP_RST, TDC_EN, CNT_CLR: from the controller (kit buffers)
+*   Q0-Q2, SIGN, LOOP_ACT: to the controller; CNT_CLK = Q2
+.subckt ovf_analog VDD VSS INP INN VREF EN_A RANGE_A RAMP_RST TDC_EN CNT_CLR Q0 Q1 Q2 SIGN LOOP_ACT
+* VREF decoupling at the pin, 2 pF
+XCVR VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XRVA VREF VRA VSS sky130_fd_pr__res_high_po_0p35 l=20
+XCVA VRA VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=45
+XRVB VREF VRB VSS sky130_fd_pr__res_high_po_0p35 l=20
+XCVB VRB VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=45
+XRVC VREF VRC VSS sky130_fd_pr__res_high_po_0p35 l=20
+XCVC VRC VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=45
+
+XB VDD VSS EN_A VREF IB_AMP IB_CMPA IB_CMPB IB_CAS IR_GM IR_TDC RX RX ovf_bias
+XA VDD VSS INP INN AOP AON VRC RANGE_A IB_AMP ovf_amp
+XG VDD VSS AOP AON DP DN IR_GM ovf_gm
+XC VDD VSS DP DN RAMP_RST VRA VRB IB_CAS IB_CMPA IB_CMPB CA CB ovf_core
+XP VDD VSS CA CB PULSE_N SIGN ovf_pulse
+XL VDD VSS PULSE_N TDC_EN CNT LOOP_ACT ovf_tdc_loop
+XN VDD VSS CNT CNT_CLR Q0 Q1 Q2 ovf_tdc_count
+* IR_TDC (5 uA of the VREF/R law) is spare in this cut: an NMOS diode keeps its copy in saturation
+XDT IR_TDC IR_TDC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* estimated wire loads (met2/met3 at about 0.1 fF/um)
+CWAO AOP VSS 20f
+CWAN AON VSS 20f
+CWDP DP VSS 20f
+CWDN DN VSS 20f
+CWCA CA VSS 10f
+CWCB CB VSS 10f
+CWPN PULSE_N VSS 10f
+CWCN CNT VSS 5f
+.ends ovf_analog
