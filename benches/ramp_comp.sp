@@ -8,9 +8,9 @@ Ven en 0 {vdd}
 Vref vref_pin 0 0.8
 Rref vref_pin vref 1k
 Xb vdd 0 en vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc rx rx ovf_bias
-* the amplifier's load on IB_AMP, and the loop's on IR_TDC (NMOS diodes)
+* the amplifier's load on IB_AMP, and a spare diode on IB_CAS (as in ovf_analog)
 Xda ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdt ir_tdc ir_tdc 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdt ib_cas ib_cas 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * VREF branches of the comparators (as in ovf_analog): 20 kOhm res_high_po and 4 pF MIM each
 Xra vref vra 0 sky130_fd_pr__res_high_po_0p35 l=20
 Xca vra 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=45
@@ -24,7 +24,7 @@ Vmp dp dpg 0
 Vmn dn dng 0
 Vrst rst0 0 pulse({vdd} 0 200n 100p 100p 1u 2u)
 Rrst rst0 rst 50
-Xc vdd 0 dp dn rst vra vrb ib_cas ib_cmpa ib_cmpb ca cb ovf_core
+Xc vdd 0 dp dn rst vra vrb ir_tdc ib_cmpa ib_cmpb ca cb ovf_core
 Cla ca 0 5f
 Clb cb 0 5f
 .control

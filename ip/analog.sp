@@ -22,12 +22,15 @@ XCVC VRC VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=45
 XB VDD VSS EN_A VREF IB_AMP IB_CMPA IB_CMPB IB_CAS IR_GM IR_TDC RX RX ovf_bias
 XA VDD VSS INP INN AOP AON VRC RANGE_A IB_AMP ovf_amp
 XG VDD VSS AOP AON DP DN IR_GM ovf_gm
-XC VDD VSS DP DN RAMP_RST VRA VRB IB_CAS IB_CMPA IB_CMPB CA CB ovf_core
+* the ramp's cascode bias takes the VREF/R-law copy, which tracks the transconductor's tail
+* current (benches/headroom.sp: the beta-multiplier copy left the mirrors 24 mV at ss_cold)
+XC VDD VSS DP DN RAMP_RST VRA VRB IR_TDC IB_CMPA IB_CMPB CA CB ovf_core
 XP VDD VSS CA CB PULSE_N SIGN ovf_pulse
 XL VDD VSS PULSE_N TDC_EN CNT LOOP_ACT ovf_tdc_loop
 XN VDD VSS CNT CNT_CLR Q0 Q1 Q2 ovf_tdc_count
-* IR_TDC (5 uA of the VREF/R law) is spare in this cut: an NMOS diode keeps its copy in saturation
-XDT IR_TDC IR_TDC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IB_CAS (5 uA of the beta multiplier) is spare in this cut: an NMOS diode keeps its copy in
+* saturation
+XDT IB_CAS IB_CAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads (met2/met3 at about 0.1 fF/um)
 CWAO AOP VSS 20f

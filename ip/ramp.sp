@@ -4,16 +4,18 @@
 *   DP, DN : the mirror input diodes; the transconductor sinks I+di from DP and I-di from DN
 *   RAMPA  : charged by K*(I+di), RAMPB by K*(I-di), K = 4 (four unit output devices each side)
 *   RST    : high holds both ramps at VSS
-*   IBC    : 5 uA sourced by the bias block, sets the cascode gate VCP
+*   IBC    : 5 uA sourced by the bias block (its VREF/R-law copy IR_TDC), sets the cascode gate VCP
 * T0 = C_node*VREF/(K*I): C_node (MIM, comparator gate, junctions, wire) is set from the loop's
 * measured shrink per pass so that full scale gives 205 counts at tt (architecture.md).
 .subckt ovf_ramp VDD VSS DP DN RAMPA RAMPB RST IBC
 * ---- cascode bias: 5 uA into an NMOS diode, mirrored 1:1 to pull from a narrow PMOS diode.
-* VCP = VDD - |VGS(W=2 L=1 at 5 uA)|: that device runs at 2.5 uA/um, about 4.5x the units' 0.55,
-* which leaves the mirror devices about 0.15 V of VDS above their VDSAT (0.1 V at gm/ID 11.5)
+* VCP = VDD - |VGS(W=1.5 L=1 at 5 uA)|: that device runs at 3.3 uA/um, about 6x the units' 0.55,
+* which leaves the mirror devices 80-120 mV of VDS above their VDSAT at +-2 FS over corners
+* (benches/headroom.sp; W=2 left 24 mV at ss_cold). The input cascode is 37 mV into triode at
+* ff_hot, a ratio error common to both sides (docs/notes/ramp-headroom.md).
 XNB IBC IBC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNBM VCP IBC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPBC VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPBC VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * ---- side A. Mirror devices pfet_01v8_lvt W=20 L=1: 11 uA at 0.55 uA/um, gm/ID 11.5,
 * |VGS| 0.57 V at tt (gmid_pfet_01v8_lvt_L1.0_tt), about 0.75 V at ss_cold: DP stays near

@@ -1,0 +1,55 @@
+* headroom: saturation margin (|VDS| - |VDSAT|, mV) of every device in the transconductor and
+* the ramp mirrors at +-2 full scale (design review L1), with the ramps held at 0.9 V (above VREF,
+* the top of their useful swing). One operating point at +2 FS: side A then carries I+2di and side B
+* I-2di, and each figure is the lesser of the two sides, so -2 FS is the mirror image. Design bench; run with --schematic (it reads device
+* parameters by name). Prints the least margin of each stack and of all (min_margin_mv).
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vref vref_pin 0 0.8
+Rref vref_pin vref 1k
+Xb vdd 0 en vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc rx rx ovf_bias
+Xda ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdt ib_cas ib_cas 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdca ib_cmpa ib_cmpa 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdcb ib_cmpb ib_cmpb 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the amplifier's output CM (1.04 V at every corner in benches/amp_dc.sp) +- the input
+Vip ip 0 1.14
+Vin in 0 0.94
+Xg vdd 0 ip in dp dn ir_gm ovf_gm
+Vra ra 0 0.9
+Vrb rb 0 0.9
+Vrst rst 0 0
+Xr vdd 0 dp dn ra rb rst ir_tdc ovf_ramp
+.control
+set num_threads=1
+op
+  let mg = vector(12)
+  let mg[0] = (abs(@m.xg.xmp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xg.xmp.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
+  let mg[1] = (abs(@m.xg.xmn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xg.xmn.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
+  let mg[2] = (abs(@m.xg.xmsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg.xmsp.msky130_fd_pr__nfet_01v8[vdsat]))*1000
+  let mg[3] = (abs(@m.xg.xmsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg.xmsn.msky130_fd_pr__nfet_01v8[vdsat]))*1000
+  let mg[4] = (abs(@m.xr.xma0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr.xma0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  let mg[5] = (abs(@m.xr.xmb0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr.xmb0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  let mg[6] = (abs(@m.xr.xca0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr.xca0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  let mg[7] = (abs(@m.xr.xcb0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr.xcb0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  let mg[8] = (abs(@m.xr.xma1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  let mg[9] = (abs(@m.xr.xmb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  let mg[10] = (abs(@m.xr.xca1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr.xca1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  let mg[11] = (abs(@m.xr.xcb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr.xcb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+  let g_pair = (mg[0] + mg[1] - abs(mg[0] - mg[1]))/2
+  echo "pair_mv = $&g_pair"
+  let g_sink = (mg[2] + mg[3] - abs(mg[2] - mg[3]))/2
+  echo "sink_mv = $&g_sink"
+  let g_mirror_in = (mg[4] + mg[5] - abs(mg[4] - mg[5]))/2
+  echo "mirror_in_mv = $&g_mirror_in"
+  let g_casc_in = (mg[6] + mg[7] - abs(mg[6] - mg[7]))/2
+  echo "casc_in_mv = $&g_casc_in"
+  let g_mirror_out = (mg[8] + mg[9] - abs(mg[8] - mg[9]))/2
+  echo "mirror_out_mv = $&g_mirror_out"
+  let g_casc_out = (mg[10] + mg[11] - abs(mg[10] - mg[11]))/2
+  echo "casc_out_mv = $&g_casc_out"
+  let mworst = vecmin(mg)
+  echo "min_margin_mv = $&mworst"
+
+.endc
+.end
