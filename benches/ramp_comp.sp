@@ -2,6 +2,9 @@
 * differential input (gm input driven from the bench at the amplifier's output CM of 1.0 V).
 * Prints di/I, each side's crossing time after reset release, the pulse (tB - tA), the ramp
 * node's whole capacitance from its slope, and each comparator's delay past its ramp crossing.
+* Design review O4/B5: how far comparator A's trip moves comparator B's threshold (its VREF
+* branch at its crossing, less A's own branch at A's crossing: vrb_kick_uv), and that as a shift
+* of B's crossing time at B's slope (kick_ps).
 .param vdiff=0.1
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -48,6 +51,18 @@ let pulse_ns = (tb - ta)*1e9
 let ta_ns = ta*1e9
 let tb_ns = tb*1e9
 let dly_a_ps = (ca_t - xa)*1e12
-print op1.di_i ta_ns tb_ns pulse_ns cnode_pf dly_a_ps
+meas tran vra0 find v(vra) at=190n
+meas tran vrb0 find v(vrb) at=190n
+meas tran vrax find v(vra) at=xa
+meas tran vrbx find v(vrb) at=xb
+meas tran sb1 when v(xc.rampb)=0.3 rise=1
+meas tran sb2 when v(xc.rampb)=0.6 rise=1
+* each comparator's own input moves its branch as its ramp arrives (the same on both sides); what
+* A's trip adds on B's branch is the difference of the two thresholds at their crossings
+let dva = vrax - vra0
+let dvb = vrbx - vrb0
+let vrb_kick_uv = (dvb - dva)*1e6
+let kick_ps = (dvb - dva)/(0.3/(sb2 - sb1))*1e12
+print op1.di_i ta_ns tb_ns pulse_ns cnode_pf dly_a_ps vrb_kick_uv kick_ps
 .endc
 .end
