@@ -17,10 +17,14 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--range", type=int, choices=(10, 1), required=True, help="full scale in mT")
     ap.add_argument("--workers", type=int, default=4)
+    ap.add_argument("--fields", default=None,
+                    help="comma-separated fields in FS for a design run (figures need all ten)")
     args = ap.parse_args()
     try:
-        codes, seconds, pwr = conv.convert(args.range, workers=args.workers)
-        fig = conv.figures(codes)
+        fields = conv.FIELDS_FS if args.fields is None else tuple(
+            float(f) for f in args.fields.split(","))
+        codes, seconds, pwr = conv.convert(args.range, fields=fields, workers=args.workers)
+        fig = conv.figures(codes) if args.fields is None else None
     except Exception as exc:  # any failure is a failed bench, never a figure
         print(f"conv{args.range}: {exc}", file=sys.stderr)
         return 1
@@ -28,6 +32,8 @@ def main():
         tag = f"{f:+.2f}".replace("+", "p").replace("-", "m").replace(".", "_")
         print(f"code_{tag} = {codes[f]}")
         print(f"secs_{tag} = {seconds[f]:.1f}")
+    if fig is None:
+        return 0
     for v in fig["fs_code"]:
         print(f"fs_code = {v:g}")
     print(f"function_ok = {fig['function_ok']}")

@@ -25,6 +25,9 @@ FULL_SCALE_MT = {10: 10.0, 1: 1.0}
 CLK_PERIOD = 1e-6
 FRAME = 50 * CLK_PERIOD
 NBITS = 10
+# The loop loses tens of ps a pass out of a ~14 ns loop: its edges need tight local truncation
+# error, or the count follows the solver (13 to 19 at +FS, tt, with the default reltol 1e-3).
+SPICE_OPTIONS = "reltol=1e-5"
 
 
 class ConvError(RuntimeError):
@@ -100,11 +103,15 @@ def deck(field_fs, rng, header, netlist, root, vdd, t_stop, t_read, whole_frame)
 .include {root}/benches/conv_bench.inc
 .model ovf_ctrl_vvp d_cosim simulation="ivlng"
 + sim_args=["{root}/build/rtl/ovf_ctrl.vvp" "+ovf_running" "+ovf_range={1 if rng == 1 else 0}"] delay=100p
+.options {SPICE_OPTIONS}
 .param vdiff={vdiff:.9g}
 .param range_level={range_level}
 .control
 set num_threads=1
-tran 20p {t_stop:.9g} 0 200p
+tran 1n {t_stop:.9g} 0 2n
+meas tran pulse_w trig v(xtop.xan.pulse_n) val={vdd / 2:.4g} fall=1 targ v(xtop.xan.pulse_n) val={vdd / 2:.4g} rise=1
+let pulse_ns = pulse_w*1e9
+echo "pulse_ns = $&pulse_ns"
 {meas_bits}
 {echo_bits}
 {power}.endc
