@@ -2,7 +2,9 @@
 """Command bench conv10 / conv1: the whole converter on transistors at +-0.05, 0.3, 0.5, 0.75 and
 1 of full scale, one short ngspice run a field, four at a time (one thread each), calibrated by
 oveflux.calibrate. Prints fs_code (at +FS and at -FS), function_ok, cal_err_pct and power_mw,
-and each field's code and run time. Exits non-zero when any simulation fails.
+and each field's code and run time; with --over X also +-X full scale (over_code, the saturated
+|code| that an over-range field must give: the loop latches and the controller saturates).
+Exits non-zero when any simulation fails.
 """
 import argparse
 import sys
@@ -19,12 +21,20 @@ def main():
     ap.add_argument("--workers", type=int, default=4)
     ap.add_argument("--fields", default=None,
                     help="comma-separated fields in FS for a design run (figures need all ten)")
+    ap.add_argument("--over", type=float, default=None,
+                    help="also convert +-OVER full scale and print over_code = |code| for each")
+    ap.add_argument("--options", default=None,
+                    help="ngspice .options for a design run (default: oveflux.conv.SPICE_OPTIONS)")
     args = ap.parse_args()
     try:
         fields = conv.FIELDS_FS if args.fields is None else tuple(
             float(f) for f in args.fields.split(","))
-        codes, seconds, pwr = conv.convert(args.range, fields=fields, workers=args.workers)
-        fig = conv.figures(codes) if args.fields is None else None
+        if args.over is not None:
+            fields = fields + (args.over, -args.over)
+        codes, seconds, pwr = conv.convert(args.range, fields=fields, workers=args.workers,
+                                            options=args.options)
+        fig = conv.figures({f: c for f, c in codes.items() if abs(f) <= 1.0}) \
+            if args.fields is None else None
     except Exception as exc:  # any failure is a failed bench, never a figure
         print(f"conv{args.range}: {exc}", file=sys.stderr)
         return 1
@@ -32,6 +42,9 @@ def main():
         tag = f"{f:+.2f}".replace("+", "p").replace("-", "m").replace(".", "_")
         print(f"code_{tag} = {codes[f]}")
         print(f"secs_{tag} = {seconds[f]:.1f}")
+    if args.over is not None:
+        for f in (args.over, -args.over):
+            print(f"over_code = {abs(codes[f])}")
     if fig is None:
         return 0
     for v in fig["fs_code"]:

@@ -29,12 +29,13 @@ XMA3 SA DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 p
 XMA4 SA DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * output cascode: four units' worth in one W=80 device (L=0.5: its mismatch only moves VDS)
 XCA1 RAMPA VCP SA VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* ramp capacitor: four MIM units of 11 x 11 um (0.25 pF each at 2 fF/um^2; first cut, set
-* from the loop bench below), drawn common-centroid with side B
-XCRA1 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCRA2 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCRA3 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCRA4 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* ramp capacitor: four MIM units of 11.5 x 11.5 um (0.27 pF each at 2 fF/um^2), set so that +FS
+* gives about 205 counts at tt with the loop and pedestal of ip/tdc_loop.sp and ip/pulse.sp (192
+* with 11 x 11 um in the whole converter, reltol 1e-5); drawn common-centroid with side B
+XCRA1 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+XCRA2 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+XCRA3 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+XCRA4 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 * reset switch: W=2 L=0.15 holds the ramp within ~50 mV of VSS against 44 uA
 XSA RAMPA RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -46,10 +47,10 @@ XMB2 SB DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 p
 XMB3 SB DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMB4 SB DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCB1 RAMPB VCP SB VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XCRB1 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCRB2 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCRB3 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCRB4 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCRB1 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+XCRB2 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+XCRB3 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+XCRB4 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 XSB RAMPB RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * estimated wire load of each ramp net (about 100 um of met2 to the comparator)
 CWA RAMPA VSS 10f

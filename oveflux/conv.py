@@ -25,9 +25,10 @@ FULL_SCALE_MT = {10: 10.0, 1: 1.0}
 CLK_PERIOD = 1e-6
 FRAME = 50 * CLK_PERIOD
 NBITS = 10
-# The loop loses tens of ps a pass out of a ~14 ns loop: its edges need tight local truncation
-# error, or the count follows the solver (13 to 19 at +FS, tt, with the default reltol 1e-3).
-SPICE_OPTIONS = "reltol=1e-5"
+# The loop loses about 30 ps a pass out of a 17 ns loop, so the count follows the solver's
+# tolerance a little: +0.3 FS at tt read 93, 92 and 91 at reltol 1e-5, 1e-4 and 1e-3, in 494, 281
+# and 180 s. 1e-4 is the trade between CI time and a count of error.
+SPICE_OPTIONS = "reltol=1e-4"
 
 
 class ConvError(RuntimeError):
@@ -80,7 +81,8 @@ def power_mw(mean_supply_current_a, vdd):
     return mean_supply_current_a * vdd * 1e3
 
 
-def deck(field_fs, rng, header, netlist, root, vdd, t_stop, t_read, whole_frame):
+def deck(field_fs, rng, header, netlist, root, vdd, t_stop, t_read, whole_frame,
+         options=None):
     """ngspice deck of the whole converter converting one field (in units of full scale)."""
     vdiff = field_fs * FULL_SCALE_MT[rng] * SENS_V_PER_MT
     range_level = "{vdd}" if rng == 1 else "0"
@@ -103,7 +105,7 @@ def deck(field_fs, rng, header, netlist, root, vdd, t_stop, t_read, whole_frame)
 .include {root}/benches/conv_bench.inc
 .model ovf_ctrl_vvp d_cosim simulation="ivlng"
 + sim_args=["{root}/build/rtl/ovf_ctrl.vvp" "+ovf_running" "+ovf_range={1 if rng == 1 else 0}"] delay=100p
-.options {SPICE_OPTIONS}
+.options {options or SPICE_OPTIONS}
 .param vdiff={vdiff:.9g}
 .param range_level={range_level}
 .control
@@ -140,7 +142,8 @@ def _run_one(args):
     return log, time.monotonic() - t0
 
 
-def convert(rng, fields=FIELDS_FS, workers=4, timeout=1800, t_read=None, t_stop=None):
+def convert(rng, fields=FIELDS_FS, workers=4, timeout=3600, t_read=None, t_stop=None,
+            options=None):
     """Run every field; return ({field: code}, {field: seconds}, supply power in mW or None)."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -155,13 +158,15 @@ def convert(rng, fields=FIELDS_FS, workers=4, timeout=1800, t_read=None, t_stop=
     t_read = FRAME_READ if t_read is None else t_read
     t_stop = T_STOP if t_stop is None else t_stop
     jobs = []
+    power_field = max(x for x in fields if x <= 1.0)   # +FS: its run lasts the whole frame
     for f in fields:
         d = Path(work) / f"field_{f:+.2f}".replace("+", "p").replace("-", "m")
         d.mkdir(parents=True, exist_ok=True)
         (d / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-        whole = f == max(fields)
+        whole = f == power_field
         stop = FRAME_START + FRAME if whole else t_stop
-        (d / "run.sp").write_text(deck(f, rng, header, netlist, root, vdd, stop, t_read, whole))
+        (d / "run.sp").write_text(deck(f, rng, header, netlist, root, vdd, stop, t_read, whole,
+                                       options))
         jobs.append((f, d / "run.sp"))
     codes, seconds, pwr = {}, {}, None
     with cf.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -173,7 +178,7 @@ def convert(rng, fields=FIELDS_FS, workers=4, timeout=1800, t_read=None, t_stop=
             names = [f"count{i}_v" for i in range(NBITS)]
             levels = parse_figures(log, names)
             codes[f] = decode_count([levels[n] for n in names], vdd)
-            if f == max(fields):
+            if f == power_field:
                 pwr = power_mw(parse_figures(log, ["idd_mean_a"])["idd_mean_a"], vdd)
     return codes, seconds, pwr
 

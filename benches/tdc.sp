@@ -1,0 +1,199 @@
+* tdc: the pulse-shrinking loop and the first three counter stages, loaded as in the converter.
+*
+* PULSE_N comes from a kit inverter (sky130_fd_sc_hd__inv_2) fed by a 100 ps-edged source
+* through 1 kOhm, with the 10 fF wire of ip/analog.sp; TDC_EN and CNT_CLR come from kit buffers,
+* as from the controller; CNT carries the counter and 5 fF of wire; Q0-Q2 and LOOP_ACT each drive
+* a kit buffer (the controller's input crossing).
+*
+* Runs (one deck, several transients):
+*   1  an 8 ns pulse: loop delay (CNT fall to fall) and a first shrink estimate
+*   2-4 pulses of 0.40, 0.48 and 0.56 loop delays (the widths where the shrink per pass is flat),
+*      each counted to the end: dw_ps is the count slope (least squares over the measured PULSE_N
+*      widths), dead_ps the width that the fitted line gives zero count for, nl_counts the middle
+*      count's distance from the line of the outer two; after each pulse dies the loop must be at
+*      rest (CNT and FB high, LOOP_ACT low) and the counter must hold the count modulo 8 (the
+*      count is the CNT falling edges, corrected to the counter's own three bits where a last,
+*      marginal pass reached one and not the other; q_ok = 1 when no run needed a correction)
+*   5  a pulse of 5 x 205 dW (five full scales on the time axis that follows dW): LOOP_ACT must be
+*      high three loop delays after PULSE_N has returned (latched_act = LOOP_ACT/VDD); then
+*      TDC_EN falls and two loop delays later the loop must be at rest (en_rest_ok)
+* Figures: loop_ns dw_ps dead_ps fs_ns count_1..3 width_1..3_ps nl_counts rest_ok q_ok
+*          latched_act en_rest_ok
+* Run time at tt: 4 min 55 s (docs/notes/tdc-loop-trial.md).
+.param t0=10n wp=8n toff=1
+Vsup VSUP 0 {vdd}
+Rsup VSUP VDD 0.5
+* the pulse source (active high) and its kit inverter: PULSE_N is low for about wp
+Vp P0 0 pwl(0 0 {t0} 0 {t0+0.1n} {vdd} {t0+0.1n+wp} {vdd} {t0+0.2n+wp} 0)
+Rp P0 P1 1k
+XPD P1 0 0 VDD VDD PULSE_N sky130_fd_sc_hd__inv_2
+CWPN PULSE_N 0 10f
+* TDC_EN: low (rest) until 4 ns, then high until toff
+Ve E0 0 pwl(0 0 4n 0 4.1n {vdd} {toff} {vdd} {toff+0.1n} 0)
+XED E0 0 0 VDD VDD TDC_EN sky130_fd_sc_hd__buf_2
+* CNT_CLR: high until 3 ns
+Vc C0 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+XCD C0 0 0 VDD VDD CLR sky130_fd_sc_hd__buf_2
+XL VDD 0 PULSE_N TDC_EN CNT LOOP_ACT ovf_tdc_loop
+XN VDD 0 CNT CLR Q0 Q1 Q2 ovf_tdc_count
+CWCN CNT 0 5f
+XB0 Q0 0 0 VDD VDD QB0 sky130_fd_sc_hd__buf_2
+XB1 Q1 0 0 VDD VDD QB1 sky130_fd_sc_hd__buf_2
+XB2 Q2 0 0 VDD VDD QB2 sky130_fd_sc_hd__buf_2
+XBL LOOP_ACT 0 0 VDD VDD LAB sky130_fd_sc_hd__buf_2
+.options reltol=1e-5
+.save v(VDD) v(PULSE_N) v(CNT) v(LOOP_ACT) v(TDC_EN) v(Q0) v(Q1) v(Q2) v(xl.N2) v(xl.FB)
+.control
+* ---------------- run 1: loop delay and a first shrink estimate ----------------
+alterparam wp=8n
+reset
+tran 0.2n 200n
+let hv = v(VDD)[0]/2
+meas tran tfa when v(CNT)=$&hv fall=2
+meas tran tfb when v(CNT)=$&hv fall=3
+meas tran wa trig v(xl.N2) val=$&hv fall=2 targ v(xl.N2) val=$&hv rise=2
+meas tran wb trig v(xl.N2) val=$&hv fall=5 targ v(xl.N2) val=$&hv rise=5
+let loopd = tfb - tfa
+let dw0 = (wa - wb)/3
+let loop_ns = loopd*1e9
+print loop_ns
+set loopd = $&loopd
+set dw0 = $&dw0
+* ---------------- run 2: a pulse of 0.4 loop delays, counted to the end ----------------
+let wi = 0.4*$loopd
+let ts = 10e-9 + (wi/$dw0 + 12)*$loopd
+alterparam wp=$&wi
+reset
+tran 0.2n $&ts
+let hv = v(VDD)[0]/2
+meas tran pwin trig v(PULSE_N) val=$&hv fall=1 targ v(PULSE_N) val=$&hv rise=1
+let bb = v(CNT) gt hv
+let nb = length(bb)
+let bf = bb[0,nb-2] - bb[1,nb-1]
+let ff = bf gt 0.5
+let nc = mean(ff)*length(ff)
+let iend = nb - 1
+let rst = (v(CNT)[iend] gt hv)*(v(xl.FB)[iend] gt hv)*(v(LOOP_ACT)[iend] lt hv)
+let qv = (v(Q0)[iend] gt hv) + 2*(v(Q1)[iend] gt hv) + 4*(v(Q2)[iend] gt hv)
+let dq = qv - (nc - 8*floor(nc/8))
+if dq gt 4
+  let dq = dq - 8
+end
+if dq lt -4
+  let dq = dq + 8
+end
+let qk = (dq eq 0)
+let nc = nc + dq
+set w1 = $&pwin
+set c1 = $&nc
+set r1 = $&rst
+set q1 = $&qk
+* ---------------- run 3: a pulse of 0.48 loop delays, counted to the end ----------------
+let wi = 0.48*$loopd
+let ts = 10e-9 + (wi/$dw0 + 12)*$loopd
+alterparam wp=$&wi
+reset
+tran 0.2n $&ts
+let hv = v(VDD)[0]/2
+meas tran pwin trig v(PULSE_N) val=$&hv fall=1 targ v(PULSE_N) val=$&hv rise=1
+let bb = v(CNT) gt hv
+let nb = length(bb)
+let bf = bb[0,nb-2] - bb[1,nb-1]
+let ff = bf gt 0.5
+let nc = mean(ff)*length(ff)
+let iend = nb - 1
+let rst = (v(CNT)[iend] gt hv)*(v(xl.FB)[iend] gt hv)*(v(LOOP_ACT)[iend] lt hv)
+let qv = (v(Q0)[iend] gt hv) + 2*(v(Q1)[iend] gt hv) + 4*(v(Q2)[iend] gt hv)
+let dq = qv - (nc - 8*floor(nc/8))
+if dq gt 4
+  let dq = dq - 8
+end
+if dq lt -4
+  let dq = dq + 8
+end
+let qk = (dq eq 0)
+let nc = nc + dq
+set w2 = $&pwin
+set c2 = $&nc
+set r2 = $&rst
+set q2 = $&qk
+* ---------------- run 4: a pulse of 0.56 loop delays, counted to the end ----------------
+let wi = 0.56*$loopd
+let ts = 10e-9 + (wi/$dw0 + 12)*$loopd
+alterparam wp=$&wi
+reset
+tran 0.2n $&ts
+let hv = v(VDD)[0]/2
+meas tran pwin trig v(PULSE_N) val=$&hv fall=1 targ v(PULSE_N) val=$&hv rise=1
+let bb = v(CNT) gt hv
+let nb = length(bb)
+let bf = bb[0,nb-2] - bb[1,nb-1]
+let ff = bf gt 0.5
+let nc = mean(ff)*length(ff)
+let iend = nb - 1
+let rst = (v(CNT)[iend] gt hv)*(v(xl.FB)[iend] gt hv)*(v(LOOP_ACT)[iend] lt hv)
+let qv = (v(Q0)[iend] gt hv) + 2*(v(Q1)[iend] gt hv) + 4*(v(Q2)[iend] gt hv)
+let dq = qv - (nc - 8*floor(nc/8))
+if dq gt 4
+  let dq = dq - 8
+end
+if dq lt -4
+  let dq = dq + 8
+end
+let qk = (dq eq 0)
+let nc = nc + dq
+set w3 = $&pwin
+set c3 = $&nc
+set r3 = $&rst
+set q3 = $&qk
+* ---------------- figures of runs 2-4 ----------------
+let wm = vector(3)
+let cn = vector(3)
+let wm[0] = $w1
+let wm[1] = $w2
+let wm[2] = $w3
+let cn[0] = $c1
+let cn[1] = $c2
+let cn[2] = $c3
+let count_1 = cn[0]
+let count_2 = cn[1]
+let count_3 = cn[2]
+let width_1_ps = wm[0]*1e12
+let width_2_ps = wm[1]*1e12
+let width_3_ps = wm[2]*1e12
+* least-squares line count = (w - dead)/dw over the three points
+let mw = mean(wm)
+let mc = mean(cn)
+let sxy = mean((wm - mw)*(cn - mc))
+let sxx = mean((wm - mw)*(wm - mw))
+let slope = sxy/sxx
+let dw_ps = 1e12/slope
+let dead_ps = (mw - mc/slope)*1e12
+let nl_counts = cn[1] - (cn[0] + (cn[2]-cn[0])*(wm[1]-wm[0])/(wm[2]-wm[0]))
+let fs_ns = 205*dw_ps*1e-3
+let rest_ok = $r1*$r2*$r3
+let q_ok = $q1*$q2*$q3
+print count_1 count_2 count_3 width_1_ps width_2_ps width_3_ps
+print dw_ps dead_ps fs_ns nl_counts rest_ok q_ok
+set dwx = $&dw_ps
+* ---------------- run 5: five full scales latch the loop; TDC_EN low releases it ----------------
+let w5 = 5*205*$dwx*1e-12
+let tsamp = 10e-9 + w5 + 3*$loopd
+let tdis = tsamp + $loopd
+let ts = tdis + 2*$loopd
+set tsamp = $&tsamp
+let te = ts - 1e-9
+set tend = $&te
+alterparam wp=$&w5
+alterparam toff=$&tdis
+reset
+tran 0.2n $&ts
+let hv = v(VDD)[0]/2
+meas tran vlat find v(LOOP_ACT) at=$tsamp
+meas tran vn2 find v(xl.N2) at=$tend
+meas tran vact2 find v(LOOP_ACT) at=$tend
+let latched_act = vlat/(2*hv)
+let en_rest_ok = (vn2 gt hv)*(vact2 lt hv)
+print latched_act en_rest_ok
+.endc
+.end
