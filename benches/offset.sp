@@ -5,7 +5,7 @@
 *   offset = -dt(0) * B_half / (dt(half) - dt(0))
 * Every block is the converter's own (ovf_analog), the loop held at rest (TDC_EN low) and the
 * counter cleared; RAMP_RST from the bench with 100 ps edges through 50 Ohm.
-* Run time at tt: about 20 s.
+* Run time at tt: about 9 s a sample.
 .include ip/core.sp
 .include ip/analog.sp
 .param vdiff=0 rlev=0
@@ -34,17 +34,17 @@ let k = 0
 foreach rl 0 1
   foreach fh 0 0.5
     if $rl = 0
-      let vd = fh*0.1
+      let vd = $fh*0.1
     else
-      let vd = fh*0.01
+      let vd = $fh*0.01
     end
     alterparam vdiff = $&vd
     alterparam rlev = $rl
     reset
-    tran 10p 400n 90n
+    tran 0.2n 200n 90n
     meas tran ta when v(xan.ca)=0.9 rise=1
     meas tran tb when v(xan.cb)=0.9 rise=1
-    meas tran sg find v(sign) at=390n
+    meas tran sg find v(sign) at=195n
     let dts[k] = tb - ta
     let sgn[k] = sg
     let k = k + 1
@@ -54,11 +54,11 @@ let off10 = -dts[0]*5/(dts[1]-dts[0])
 let off1 = -dts[2]*0.5/(dts[3]-dts[2])
 let dt10_ps = dts[1]*1e12
 let dt1_ps = dts[3]*1e12
-let sign_half = sgn[1]/{vdd}
+let sign_half_v = sgn[1]
 echo "offset10_mT = $&off10"
 echo "offset1_mT = $&off1"
 echo "dt_half10_ps = $&dt10_ps"
 echo "dt_half1_ps = $&dt1_ps"
-echo "sign_half = $&sign_half"
+echo "sign_half_v = $&sign_half_v"
 .endc
 .end
