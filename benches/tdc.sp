@@ -13,13 +13,14 @@
 *      count's distance from the line of the outer two; after each pulse dies the loop must be at
 *      rest (CNT and FB high, LOOP_ACT low) and the counter must hold the count modulo 8 (the
 *      count is the CNT falling edges, corrected to the counter's own three bits where a last,
-*      marginal pass reached one and not the other; q_ok = 1 when no run needed a correction)
+*      marginal pass reached one and not the other; runt_fix counts the runs that needed it, 0 or
+*      1 of the 3 in the runs so far)
 *   5  a pulse of 5 x 205 dW (five full scales on the time axis that follows dW): LOOP_ACT must be
 *      high three loop delays after PULSE_N has returned (latched_act = LOOP_ACT/VDD); then
 *      TDC_EN falls and two loop delays later the loop must be at rest (en_rest_ok)
-* Figures: loop_ns dw_ps dead_ps fs_ns count_1..3 width_1..3_ps nl_counts rest_ok q_ok
+* Figures: loop_ns dw_ps dead_ps fs_ns count_1..3 width_1..3_ps nl_counts rest_ok runt_fix
 *          latched_act en_rest_ok
-* Run time at tt: 4 min 55 s (docs/notes/tdc-loop-trial.md).
+* Run time at tt: 5 min 8 s, one thread (docs/notes/tdc-loop-trial.md).
 .param t0=10n wp=8n toff=1
 Vsup VSUP 0 {vdd}
 Rsup VSUP VDD 0.5
@@ -61,7 +62,7 @@ set loopd = $&loopd
 set dw0 = $&dw0
 * ---------------- run 2: a pulse of 0.4 loop delays, counted to the end ----------------
 let wi = 0.4*$loopd
-let ts = 10e-9 + (wi/$dw0 + 12)*$loopd
+let ts = 10e-9 + (1.3*wi/$dw0 + 12)*$loopd
 alterparam wp=$&wi
 reset
 tran 0.2n $&ts
@@ -82,7 +83,7 @@ end
 if dq lt -4
   let dq = dq + 8
 end
-let qk = (dq eq 0)
+let qk = (dq ne 0)
 let nc = nc + dq
 set w1 = $&pwin
 set c1 = $&nc
@@ -90,7 +91,7 @@ set r1 = $&rst
 set q1 = $&qk
 * ---------------- run 3: a pulse of 0.48 loop delays, counted to the end ----------------
 let wi = 0.48*$loopd
-let ts = 10e-9 + (wi/$dw0 + 12)*$loopd
+let ts = 10e-9 + (1.3*wi/$dw0 + 12)*$loopd
 alterparam wp=$&wi
 reset
 tran 0.2n $&ts
@@ -111,7 +112,7 @@ end
 if dq lt -4
   let dq = dq + 8
 end
-let qk = (dq eq 0)
+let qk = (dq ne 0)
 let nc = nc + dq
 set w2 = $&pwin
 set c2 = $&nc
@@ -119,7 +120,7 @@ set r2 = $&rst
 set q2 = $&qk
 * ---------------- run 4: a pulse of 0.56 loop delays, counted to the end ----------------
 let wi = 0.56*$loopd
-let ts = 10e-9 + (wi/$dw0 + 12)*$loopd
+let ts = 10e-9 + (1.3*wi/$dw0 + 12)*$loopd
 alterparam wp=$&wi
 reset
 tran 0.2n $&ts
@@ -140,7 +141,7 @@ end
 if dq lt -4
   let dq = dq + 8
 end
-let qk = (dq eq 0)
+let qk = (dq ne 0)
 let nc = nc + dq
 set w3 = $&pwin
 set c3 = $&nc
@@ -172,9 +173,9 @@ let dead_ps = (mw - mc/slope)*1e12
 let nl_counts = cn[1] - (cn[0] + (cn[2]-cn[0])*(wm[1]-wm[0])/(wm[2]-wm[0]))
 let fs_ns = 205*dw_ps*1e-3
 let rest_ok = $r1*$r2*$r3
-let q_ok = $q1*$q2*$q3
+let runt_fix = $q1 + $q2 + $q3
 print count_1 count_2 count_3 width_1_ps width_2_ps width_3_ps
-print dw_ps dead_ps fs_ns nl_counts rest_ok q_ok
+print dw_ps dead_ps fs_ns nl_counts rest_ok runt_fix
 set dwx = $&dw_ps
 * ---------------- run 5: five full scales latch the loop; TDC_EN low releases it ----------------
 let w5 = 5*205*$dwx*1e-12

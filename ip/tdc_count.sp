@@ -9,15 +9,17 @@
 * Each stage is a transmission-gate master-slave flip-flop triggered on the falling clock edge,
 * with D taken from the slave's feedback inverter (= NOT Q, two gate delays after the slave node,
 * so that the master has closed before D moves), a NAND and a NOR in place of the two storage
-* inverters for the clear: 22 transistors a stage, 68 with the shared CLR inverter. All devices are minimum L = 0.15 um; a stage
-* toggles in about 0.1 ns (gmid_nfet_01v8_L0.15_tt: 422 uA/um), so it follows the fastest pass
-* rate (one pass in 11 ns at ff_hot) with two orders of margin, and takes a low pulse of 60 ps.
+* inverters for the clear, and an output inverter for Q: 24 transistors a stage, 74 with the
+* shared CLR inverter. All devices are L = 0.15 um (gmid_nfet_01v8_L0.15_tt: 422 uA/um); a
+* stage follows low pulses of 1 ns every 6 ns (twice the pass rate of the fastest loop, 12.4 ns at
+* ff_hot) and counts single low pulses of 180 ps at ss_cold, 130 ps at tt and ff_hot (half-swing
+* width at CK; benches/tdc_count.sp).
 *
-* Clear: MB = NAND(M, CLRB) -> 1 and Q = NOR(S, CLR) -> 0. With the clock low (slave open) S
-* takes MB = 1 and the master's feedback holds M = 0; with the clock high (master open) the
-* slave's feedback holds S = NOT Q = 1 and M takes D = 1. Either way Q = 0 and S = 1 when CLR
-* falls, and the next falling clock edge makes Q = 1 (Q1 and Q2 are cleared with their clock,
-* Q0 and Q1, low; Q0 with CNT at rest, high).
+* Clear: MB = NAND(M, CLRB) -> 1 and SB = NOR(S, CLR) -> 0, so D = 1 and Q = 0. With the clock
+* low (slave open) S takes MB = 1 and the master's feedback holds M = 0; with the clock high
+* (master open) the slave's feedback writes S = D = 1 and M takes D = 1. Either way Q = 0 and
+* S = 1 when CLR falls, and the next falling clock edge makes Q = 1 (Q1 and Q2 are cleared with
+* their clocks, Q0 and Q1, low; Q0 with CNT at rest, high).
 .subckt ovf_tdc_count VDD VSS CK CLR Q0 Q1 Q2
 * CLRB for the three stages' master NANDs (minimum inverter)
 XCLN CLRB CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -45,19 +47,22 @@ XMFN MF MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMFP MF MB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTMFN M CB MF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTMFP M C MF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* slave input gate, open while C is low: MB -> S
-XTSN S CB MB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTSP S C MB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Q = NOR(S, CLR); Q also clocks the next stage and drives a kit buffer: 0.84 pull-downs,
-* 1.68 series pull-ups
-XSNA Q S VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSNB Q CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPA SPX CLR VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XSPB Q S SPX VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* slave feedback: D = NOT Q (= S while settled), written back to S while C is high, and taken as
-* the master's data (toggle)
-XSFN D Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSFP D Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave input gate, open while C is low: MB -> S (0.84 each, so that S turns in a short pulse)
+XTSN S CB MB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTSP S C MB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* slave storage: SB = NOR(S, CLR) and D = NOT SB, written back to S while C is high. Both gates
+* small and loaded only by each other and the feedback gate, so the slave takes a low clock pulse
+* of 180 ps at ss_cold (benches/tdc_count.sp); with the output load inside this loop (a NOR
+* driving Q directly) it needed 300 ps there. D (= S, = NOT Q) is also the master's data (toggle).
+XSNA SB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSNB SB CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSPA SPX CLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSPB SB S SPX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSFN D SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSFP D SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTSFN S C D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTSFP S CB D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Q = NOT D, outside the storage loop: drives the next stage's clock input and a kit buffer
+XQN Q D VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XQP Q D VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends ovf_tdc_tff

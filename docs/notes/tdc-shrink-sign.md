@@ -32,11 +32,13 @@ every corner. The only difference between the halves is the driver: DP in half A
 the same gate area. Loads must match too: a first version had DP twice DN's gate area and the CNT
 tap on N2 only, and the shrink fell to zero at -40 C (NAND2's skew times the load difference); with
 equal gate areas, a copy of the CNT tap's first inverter on N2B and a small MIM on A7 for the
-LOOP_ACT tap on FB, the residual with two balanced drivers is -5 to +2 ps over tt, ss_cold, ff_hot
-and sf/fs at -40 and 85 C (4 ns pulses, 0.38 loop delays).
+LOOP_ACT tap on FB, the residual with two balanced drivers is -3.4 to -0.4 ps over tt, ss_cold,
+ff_hot and sf/fs at -40 and 85 C (pulses of 0.42 loop delays).
 
-The designed shrink (DP against DN) is then 29-46 ps over those corners; it grows with gate delay
-(ss_cold), which keeps the full-scale count at slow-cold below the span limit (the pulse grows only
-with the ramp's R*C, about 1.2x).
+The designed shrink (DP against DN) is then 23.4-52.0 ps over those corners (count slope,
+benches/tdc.sp). It grows with gate delay (52 ps at ss_cold, 23 at ff_hot), which keeps the
+full-scale count inside the span at both ends: with the field part of full scale scaled by the
+ramp's R*C (1.2x, 0.85x) and the pedestal and dead zone as measured, about 170 counts at ss_cold
+and 219 at ff_hot for 205 at tt (estimate from the measured figures, not a converter run).
 
 Cost: 8 transistors for half B's two NANDs and driver pair, out of the 60.
