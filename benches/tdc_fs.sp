@@ -1,6 +1,6 @@
 * tdc_fs: one full-scale conversion's worth of passes at tt (about 205), for the run time
 * The input is 205 dW + dead zone at tt (benches/tdc.sp: dW 31.8 ps, dead zone 4.48 ns): 11.0 ns.
-* Loads and drivers as benches/tdc.sp. Figures as benches/tdc_trial.sp.
+* Loads and drivers as benches/tdc.sp. Figures as benches/tdc_trial.sp. Run time at tt: 2 min 14 s.
 .param t0=10n wp=8n toff=1
 Vsup VSUP 0 {vdd}
 Rsup VSUP VDD 0.5

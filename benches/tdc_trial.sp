@@ -1,10 +1,12 @@
 * tdc_trial: the loop-only trial at slow-cold: loop and counter, a pulse of twice full scale
-* Full scale on the time axis follows the loop: FS = 205 dW at tt, with dW = 31.8 ps from benches/tdc.sp
-* at tt (FS_tt = 6.52 ns); the full-scale pulse at ss_cold is taken as 1.2 FS_tt (the ramp's R*C),
-* so this deck sends 2 x 1.2 x 6.52 = 15.6 ns. Loads and drivers as benches/tdc.sp.
+* Full scale on the time axis follows the loop: FS = 205 dW at tt, with dW = 31.8 ps from
+* benches/tdc.sp at tt (FS_tt = 6.52 ns); the full-scale pulse at ss_cold is taken as 1.2 FS_tt
+* (the ramp's R*C), so this deck sends 2 x 1.2 x 6.52 = 15.6 ns. Loads and drivers as
+* benches/tdc.sp.
 * Figures: width_ps, count, loop_ns, dw_early_ps (passes 3-23), dw_late_ps (passes 60-80),
 * dead_ps (width less count x dw_late), loop_over_pulse (loop delay / input width: at least 1.1
-* for a 2 FS pulse, i.e. loop >= 2.2 FS), rest_ok, q_ok. Run time: docs/notes/tdc-loop-trial.md.
+* for a 2 FS pulse, i.e. loop >= 2.2 FS), rest_ok, q_ok (the counter agrees with the CNT edges
+* modulo 8). Run time at ss_cold: 2 min 50 s (docs/notes/tdc-loop-trial.md).
 .param t0=10n wp=8n toff=1
 Vsup VSUP 0 {vdd}
 Rsup VSUP VDD 0.5

@@ -18,7 +18,7 @@
 * Pedestal: six delay stages of the loop's own type (ip/tdc_loop.sp: nfet 0.42/0.5, pfet_01v8_lvt
 * 1.0/0.5, 5.8 x 5.8 um MIM on each output but the last), so delta follows the loop's stage delay
 * and its dead zone over corners (benches/tdc_pulse.sp, benches/tdc.sp): 6.08 ns at tt against a
-* 4.48 ns dead zone (1.36x), 9.01/6.07 ss_cold, 4.39/3.45 ff_hot, 1.27-1.47x at sf/fs -40/85 C.
+* 4.48 ns dead zone (1.36x), 9.01/6.09 ss_cold, 4.39/3.45 ff_hot, 1.27-1.47x at sf/fs -40/85 C.
 * Less than the 2x of the plan: with this loop even 1.36x leaves twice full scale latching
 * (docs/notes/tdc-settling.md); the stage count here is the knob.
 .subckt ovf_pulse VDD VSS CA CB PULSE_N SIGN

@@ -4,26 +4,28 @@
 
 A loop of few, slow stages has a dead zone and a non-linear region that are several stage delays
 wide, and with 14 delay stages (the 60-transistor budget, design review B1) these are a large part
-of the loop delay. Measured on ip/tdc_loop.sp (benches/tdc.sp, tdc_fs.sp, tdc_trial.sp; reltol 1e-5):
+of the loop delay. Measured on ip/tdc_loop.sp (benches/tdc.sp, tdc_fs.sp, tdc_trial.sp;
+reltol 1e-5):
 
 | corner | loop delay | dW | dead zone (count line at zero) | 205 dW |
 |---|---|---|---|---|
 | tt | 17.28 ns | 31.8 ps | 4.48 ns | 6.52 ns |
-| ss_cold | 25.69 ns | 52.0 ps | 6.07 ns | 10.66 ns |
+| ss_cold | 25.69 ns | 52.0 ps | 6.09 ns | 10.66 ns |
 | ff_hot | 12.44 ns | 23.4 ps | 3.45 ns | 4.80 ns |
 
 The shrink per pass is flat (within 0.5 ps, the count line's middle point within half a count)
-for pulses from about 0.35 to 0.57 loop delays; below about 0.3 loop delays it rises (at 11.3 ns of
-loop: 29.3 ps down to 4.3 ns, 32 ps at 4.0 ns, 44 ps at 3.3 ns, 160 ps at 2.5 ns, and the pulse
-dies near 2.2 ns). A pulse's complement (the gap before its leading edge comes round again)
-obeys the same law, so a pulse longer than the loop delay less about one dead zone latches.
+for pulses from about 0.35 to 0.57 loop delays; below about 0.35 loop delays it rises (the same
+loop with 4.5 um MIMs, 11.3 ns of loop delay, tt, pass by pass: 29.3 +- 0.4 ps from 6.6 ns down to
+4.3 ns, 32 ps at 4.0 ns, 34 at 3.6, 44 at 3.3, 160 at 2.4, and the pulse dies near 2.2 ns).
+A pulse's complement (the gap before its leading edge comes round again) obeys the same law,
+so a pulse longer than the loop delay less about one dead zone latches.
 
 What the converter needs at tt: the full-scale pulse entering the loop is the dead zone plus
 205 dW = 11.0 ns; the pedestal delta (ip/pulse.sp, 6.1 ns at tt, 1.4x the dead zone) takes 51
 counts of the 205, leaving 154 for the field; twice full scale enters as 6.1 + 2 x 4.9 = 15.9 ns,
 which is more than the 17.3 ns loop can hold: pulses of 12.98 ns still count and come to rest,
 pulses of 13.23 ns latch (the 4.1 ns gap dies). So fields above about 1.4 full scale latch
-(LOOP_ACT, saturation in the controller) instead of counting. With the brief's rule
+(LOOP_ACT, saturation in the controller) instead of counting. With the trial's rule
 (loop >= 2.2 x 205 dW, no pedestal) the loop passes at every corner (2.65 tt, 3.28 ss_cold with a
 1.2x pulse, 2.25 ff_hot with 0.85x), but the rule leaves out the pedestal and the gap that must
 survive.
@@ -34,7 +36,7 @@ Everything scales with the stage delay t_d: the dead zone is about 3.7 t_d (a pu
 few stage transitions never reaches the next threshold), the settling region about 5 t_d (a node
 that has not reached its rail when the trailing edge comes shifts that edge), and the loop delay
 is 14 t_d plus the fast gates. So the share of the loop left for the field range does not depend on
-the stage size or on dW, only on the number of stages: with 14 it is about a third. Slower or
+the stage size or on dW, only on the number of stages: with 14 it is well under half. Slower or
 faster stages, or a smaller dW, move every figure together. MIM-loaded stages, whose edges ramp
 at a near-constant current, settle in fewer stage delays than self-loaded long-channel ones (open
 chains at tt, width change a stage pair: nfet 0.42/0.15 into 72 fF 0.03 ps at a pulse of 4.7 t_d;
