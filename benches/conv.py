@@ -23,6 +23,8 @@ def main():
                     help="comma-separated fields in FS for a design run (figures need all ten)")
     ap.add_argument("--over", type=float, default=None,
                     help="also convert +-OVER full scale and print over_code = |code| for each")
+    ap.add_argument("--no-power", action="store_true",
+                    help="no whole-frame run for power (the power row is conv10's)")
     ap.add_argument("--options", default=None,
                     help="ngspice .options for a design run (default: oveflux.conv.SPICE_OPTIONS)")
     args = ap.parse_args()
@@ -32,7 +34,7 @@ def main():
         if args.over is not None:
             fields = fields + (args.over, -args.over)
         codes, seconds, pwr = conv.convert(args.range, fields=fields, workers=args.workers,
-                                            options=args.options)
+                                            options=args.options, power=not args.no_power)
         fig = conv.figures({f: c for f, c in codes.items() if abs(f) <= 1.0}) \
             if args.fields is None else None
     except Exception as exc:  # any failure is a failed bench, never a figure
@@ -51,7 +53,8 @@ def main():
         print(f"fs_code = {v:g}")
     print(f"function_ok = {fig['function_ok']}")
     print(f"cal_err_pct = {fig['cal_err_pct']:.4f}")
-    print(f"power_mw = {pwr:.5f}")
+    if pwr is not None:
+        print(f"power_mw = {pwr:.5f}")
     return 0
 
 

@@ -27,8 +27,9 @@ FRAME = 50 * CLK_PERIOD
 NBITS = 10
 # The loop loses about 30 ps a pass out of a 17 ns loop, so the count follows the solver's
 # tolerance a little: +0.3 FS at tt read 93, 92 and 91 at reltol 1e-5, 1e-4 and 1e-3, in 494, 281
-# and 180 s. 1e-4 is the trade between CI time and a count of error.
-SPICE_OPTIONS = "reltol=1e-4"
+# and 180 s. 1e-4 is the trade between CI time and a count of error. KLU gave the same code as
+# the sparse solver in 82% of its CPU time (-0.05 FS at tt: 241 s against 295 s).
+SPICE_OPTIONS = "reltol=1e-4 klu"
 
 
 class ConvError(RuntimeError):
@@ -143,8 +144,11 @@ def _run_one(args):
 
 
 def convert(rng, fields=FIELDS_FS, workers=4, timeout=3600, t_read=None, t_stop=None,
-            options=None):
-    """Run every field; return ({field: code}, {field: seconds}, supply power in mW or None)."""
+            options=None, power=True):
+    """Run every field; return ({field: code}, {field: seconds}, supply power in mW or None).
+
+    With power, the +FS run lasts the whole frame and its mean supply power is returned.
+    """
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     work = os.environ.get("SIGNOFF_DIR")
@@ -158,7 +162,7 @@ def convert(rng, fields=FIELDS_FS, workers=4, timeout=3600, t_read=None, t_stop=
     t_read = FRAME_READ if t_read is None else t_read
     t_stop = T_STOP if t_stop is None else t_stop
     jobs = []
-    power_field = max(x for x in fields if x <= 1.0)   # +FS: its run lasts the whole frame
+    power_field = max(x for x in fields if x <= 1.0) if power else None   # its run: whole frame
     for f in fields:
         d = Path(work) / f"field_{f:+.2f}".replace("+", "p").replace("-", "m")
         d.mkdir(parents=True, exist_ok=True)
