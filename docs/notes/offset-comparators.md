@@ -16,6 +16,8 @@ mismatch adds to it. The transconductor (pair 20 um^2, sinks 144 um^2) and the r
 (20 um^2 units) are budgeted at 0.4 and 0.2 mT together (architecture.md).
 
 **Fix (next cut).** A comparator with a resistor-loaded, cascoded preamplifier ahead of its gain
-stage (pair 12/1 um, no PMOS in the preamplifier, about 2.2 mV of pair sigma) was drafted beside
-this cut; it adds about 75 fF to each ramp node, so it moves the full-scale count and is not in
-this cut until the whole converter has run with it. Attempt 1 of 3 on this row.
+stage (pair 12/1 um, no PMOS in the preamplifier) was sized outside this cut: in a design bench
+at tt (30 samples) its two comparators' offset difference was 12.5 mV at 3 sigma, about 0.7 mT
+on the 10 mT range, and its delay 1.5 ns. Its pair adds about 0.12 pF to each ramp node, which
+moves the full-scale count, so it is not in this cut: it needs the ramp capacitors resized and a
+whole-converter run first. This first cut is attempt 1 of 3 on these rows.
