@@ -87,7 +87,7 @@ def deck(field_fs, rng, header, netlist, root, vdd, t_stop, t_read, whole_frame,
     """ngspice deck of the whole converter converting one field (in units of full scale)."""
     vdiff = field_fs * FULL_SCALE_MT[rng] * SENS_V_PER_MT
     range_level = "{vdd}" if rng == 1 else "0"
-    bits = " ".join(f"v(count{i})" for i in range(NBITS))
+    saves = " ".join(f"count{i}" for i in range(NBITS))
     meas_bits = "\n".join(
         f"meas tran c{i} find v(count{i}) at={t_read:.9g}" for i in range(NBITS))
     echo_bits = "\n".join(f'echo "count{i}_v = $&c{i}"' for i in range(NBITS))
@@ -111,6 +111,8 @@ def deck(field_fs, rng, header, netlist, root, vdd, t_stop, t_read, whole_frame,
 .param range_level={range_level}
 .control
 set num_threads=1
+* only what is measured is kept: every node of the converter over a frame runs to gigabytes
+save {saves} xtop.xan.pulse_n vsup#branch
 tran 1n {t_stop:.9g} 0 2n
 meas tran pulse_w trig v(xtop.xan.pulse_n) val={vdd / 2:.4g} fall=1 targ v(xtop.xan.pulse_n) val={vdd / 2:.4g} rise=1
 let pulse_ns = pulse_w*1e9
