@@ -27,7 +27,40 @@ sky130_fd_sc_hd buffer at every crossing (`ip/ctrl_cosim.sp`).
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), from one `signoff run
+signoff/oveflux.toml` of commit 3e5e663 in a clean clone (`.ci/run`, 68 minutes on 8 cores, conv
+runs at reltol 1e-4 with the sparse solver). In that run four conv runs at tt (conv10 at -1 and
+-0.75 FS, conv1 at -1 and -0.5 FS) were killed by the kernel for memory (every node was kept);
+commit "conv: save only the measured nodes" mends that, and their rows show "-" here. The
++-1 FS codes on the 1 mT range at tt (+-202) are from a design run of the same circuit
+(`signoff sim` of a configuration in dev/, four fields). Codes are signed counts.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| full_scale_10mT_typ (conv10.fs_code) | 180-220 | +204, - | (173, 173) | (206, 206) | judged at tt only |
+| full_scale_1mT_typ (conv1.fs_code) | 180-220 | +202, -202 (design run) | (168, 168) | (205, 205) | judged at tt only |
+| function_10mT | 1 | 8 of 10 fields in order and sign; - | 1 | 1 | |
+| function_1mT | 1 | 8 of 10 fields in order and sign; - | 1 | 1 | |
+| span_10mT / span_1mT | <= 255 | 204 / 202 | 173 / 168 | 206 / 205 | |
+| cal_error_10mT_typ | <= 1 % FS | - | | | |
+| cal_error_10mT / _1mT | <= 2 % FS | - / - | 0.51 / 0.70 | 1.16 / 1.40 | schematic stands for the extracted core |
+| offset_10mT (mean +- 3 sigma, 30 samples) | +-1.5 mT | -5.3 .. 6.5 | -6.6 .. 8.1 | | not met (pending) |
+| offset_1mT | +-0.6 mT | -0.58 .. 0.69 | -0.71 .. 0.86 | | not met (pending) |
+| pm_diff_gain1 / gain10 | >= 55 deg | 77.4 / 85.2 | 81.3 / 86.0 | 75.4 / 85.2 | met |
+| pm_cmfb_gain1 / gain10 | >= 55 deg | 77.5 / 76.1 | 82.2 / 81.4 | 73.2 / 70.9 | met |
+| ref_startup at 1.62 / 1.98 V | <= 10 us | 1.14 / 1.00 | 1.44 / 1.24 | 0.96 / 0.88 | met |
+| power (conv10.power_mw, whole frame at +10 mT) | <= 0.8 mW | 0.426 | (0.310) | (0.588) | met at tt |
+| model_agree_10mT / _1mT | <= 1 % FS | - | - | - | model not built (pending) |
+| noise_1mT (stretch, .noise estimate) | <= 16 uT | 0.39 | 0.35 | 0.43 | amplifier, resistors and sensor only |
+| drift (stretch) | <= 10 % | - | | | not built (pending) |
+| pm_bias_loop (project row) | >= 55 deg | 71.9 | 73.3 | 70.6 | met |
+| overrange_1mT (project row, +-5 mT) | 511 | 511, 511 | (511, 511) | (511, 511) | met |
+| logic_*, flow_* | | - | | | not built (pending) |
+
+Figures in brackets are printed but judged at tt only. The planted fault `bias_no_startup` (the
+start-up injector left out) is caught by ref_startup (40 us at tt, 1.62 V). What is not met or not
+built stands in `signoff/pending` with its reason; the design review's findings and where each is
+shown are in `docs/review.md`; each design failure met is a note in `docs/notes/`.
 
 ## Commands
 
