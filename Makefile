@@ -1,6 +1,6 @@
 # Oveflux: magnetic-field-to-digital converter IP on SKY130 1.8 V devices.
 #   make run     the converter on transistors at tt: a field sweep on both ranges, codes and
-#                calibrated errors (about 10 minutes on 8 cores)
+#                calibrated errors (about half an hour on 8 cores)
 #   make check   the tests and the sign-off, as CI runs them (what .ci/run calls)
 #   make tables  gm/ID and inverter-delay tables from ngspice sweeps (build/tables)
 #   make rtl     the controller's Icarus image for ngspice's d_cosim (build/rtl/ovf_ctrl.vvp)

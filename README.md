@@ -31,7 +31,7 @@ All figures are from the schematic (no layout is drawn yet), from one `signoff r
 signoff/oveflux.toml` of commit 3e5e663 in a clean clone (`.ci/run`, 68 minutes on 8 cores, conv
 runs at reltol 1e-4 with the sparse solver). In that run four conv runs at tt (conv10 at -1 and
 -0.75 FS, conv1 at -1 and -0.5 FS) were killed by the kernel for memory (every node was kept);
-commit "conv: save only the measured nodes" mends that, and their rows show "-" here. The
+since then each conv deck keeps only the nodes it measures (docs/notes/conv-runs.md), and those rows show "-" here. The
 +-1 FS codes on the 1 mT range at tt (+-202) are from a design run of the same circuit
 (`signoff sim` of a configuration in dev/, four fields). Codes are signed counts.
 
@@ -70,7 +70,7 @@ Icarus and `signoff` installed):
 - `make run`: the main job. The converter on transistors at tt converts a field sweep
   (+-0.05, 0.3, 0.5, 0.75 and 1 of full scale) on both ranges, four ngspice runs at a time, and
   prints each field's code, the full-scale codes, the calibrated error and the power. It takes
-  about 20 minutes on 8 cores.
+  about half an hour on 8 cores.
 - `make check`: the tests, as `.ci/run` calls them: pytest on the project's own measurement code
   (`tests/`), then `signoff run signoff/oveflux.toml`, whole, and the list of open items.
 
