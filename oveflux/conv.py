@@ -28,8 +28,9 @@ NBITS = 10
 # The loop loses about 30 ps a pass out of a 17 ns loop, so the count follows the solver's
 # tolerance a little: +0.3 FS at tt read 93, 92 and 91 at reltol 1e-5, 1e-4 and 1e-3, in 494, 281
 # and 180 s. 1e-4 is the trade between CI time and a count of error. KLU gave the same code as
-# the sparse solver in 82% of its CPU time (-0.05 FS at tt: 241 s against 295 s).
-SPICE_OPTIONS = "reltol=1e-4 klu"
+# the sparse solver in 82% of its CPU time (-0.05 FS at tt: 241 s against 295 s), but it has run
+# one field only: the sparse solver, which ran every corner, stays until KLU has too.
+SPICE_OPTIONS = "reltol=1e-4"
 
 
 class ConvError(RuntimeError):
