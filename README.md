@@ -32,18 +32,20 @@ signoff/oveflux.toml` of commit 3e5e663 in a clean clone (`.ci/run`, 68 minutes 
 runs at reltol 1e-4 with the sparse solver). In that run four conv runs at tt (conv10 at -1 and
 -0.75 FS, conv1 at -1 and -0.5 FS) were killed by the kernel for memory (every node was kept);
 since then each conv deck keeps only the nodes it measures (docs/notes/conv-runs.md), and those rows show "-" here. The
-+-1 FS codes on the 1 mT range at tt (+-202) are from a design run of the same circuit
-(`signoff sim` of a configuration in dev/, four fields). Codes are signed counts.
+missing tt fields were then run alone on the same circuit (`signoff sim` of a design
+configuration, `benches/conv.py --fields`): conv10 at -1 and -0.75 FS gave -204 and -165, and
+conv1 at +-1 FS gave +-202; the tt figures marked "design run" combine them with the sign-off
+run's fields (conv1 at -0.5 FS at tt is not run). Codes are signed counts.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| full_scale_10mT_typ (conv10.fs_code) | 180-220 | +204, - | (173, 173) | (206, 206) | judged at tt only |
+| full_scale_10mT_typ (conv10.fs_code) | 180-220 | 204, 204 (design run) | (173, 173) | (206, 206) | judged at tt only |
 | full_scale_1mT_typ (conv1.fs_code) | 180-220 | +202, -202 (design run) | (168, 168) | (205, 205) | judged at tt only |
-| function_10mT | 1 | 8 of 10 fields in order and sign; - | 1 | 1 | |
+| function_10mT | 1 | 1 (design run) | 1 | 1 | |
 | function_1mT | 1 | 8 of 10 fields in order and sign; - | 1 | 1 | |
 | span_10mT / span_1mT | <= 255 | 204 / 202 | 173 / 168 | 206 / 205 | |
-| cal_error_10mT_typ | <= 1 % FS | - | | | |
-| cal_error_10mT / _1mT | <= 2 % FS | - / - | 0.51 / 0.70 | 1.16 / 1.40 | schematic stands for the extracted core |
+| cal_error_10mT_typ | <= 1 % FS | 0.13 (design run) | | | |
+| cal_error_10mT / _1mT | <= 2 % FS | 0.13 (design run) / - | 0.51 / 0.70 | 1.16 / 1.40 | schematic stands for the extracted core |
 | offset_10mT (mean +- 3 sigma, 30 samples) | +-1.5 mT | -5.3 .. 6.5 | -6.6 .. 8.1 | | not met (pending) |
 | offset_1mT | +-0.6 mT | -0.58 .. 0.69 | -0.71 .. 0.86 | | not met (pending) |
 | pm_diff_gain1 / gain10 | >= 55 deg | 77.4 / 85.2 | 81.3 / 86.0 | 75.4 / 85.2 | met |
