@@ -17,7 +17,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from . import calibrate
+from . import calibrate, kit
 
 FIELDS_FS = (-1.0, -0.75, -0.5, -0.3, -0.05, 0.05, 0.3, 0.5, 0.75, 1.0)
 SENS_V_PER_MT = 10e-3            # sensor model: 10 mV/mT differential, 2 kOhm each side
@@ -169,7 +169,7 @@ def convert(rng, fields=FIELDS_FS, workers=4, timeout=3600, t_read=None, t_stop=
     for f in fields:
         d = Path(work) / f"field_{f:+.2f}".replace("+", "p").replace("-", "m")
         d.mkdir(parents=True, exist_ok=True)
-        (d / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        (d / ".spiceinit").write_text(kit.SPICEINIT)
         whole = f == power_field
         stop = FRAME_START + FRAME if whole else t_stop
         (d / "run.sp").write_text(deck(f, rng, header, netlist, root, vdd, stop, t_read, whole,

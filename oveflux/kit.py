@@ -16,6 +16,10 @@ CORNERS = {
 }
 
 
+# ngspice settings for the kit's combined models (HSPICE-style parameters), one thread a run
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -59,7 +63,7 @@ def run_ngspice(deck_path, timeout=600):
         raise RuntimeError("ngspice is not on PATH")
     deck_path = Path(deck_path)
     # the kit's combined models want HSPICE-style parameter handling
-    (deck_path.parent / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (deck_path.parent / ".spiceinit").write_text(SPICEINIT)
     proc = subprocess.run([exe, "-b", deck_path.name], cwd=deck_path.parent,
                           capture_output=True, text=True, timeout=timeout)
     log = proc.stdout + proc.stderr
