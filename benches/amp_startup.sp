@@ -1,7 +1,7 @@
 * amp_startup: ovf_amp from a dead start. VDD and IB ramp from 0 in 1 us (the bias block's own
 * start-up is its bench's business), field at +0.5 mT (5 mV differential), RANGE low then high
 * at 30 us. Shows that no false operating point holds the outputs (a low output CM starves the
-* pair's tail in gain 1: docs/notes/amp-cm-latch.md).
+* pair's tail in gain 1: doc/notes/amp-cm-latch.md).
 * Fixture as benches/amp_dc.sp.
 * Run time at tt: 1.6 s (one thread).
 vdd vdd 0 pwl(0 0 1u {vdd})

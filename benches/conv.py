@@ -6,7 +6,7 @@ and each field's code and run time; with --over X also +-X full scale (over_code
 |code| that an over-range field must give: the loop latches and the controller saturates).
 Exits non-zero when any simulation fails.
 Run time at tt (reltol 1e-4): 3 to 16 minutes a field with 24 runs sharing 8 cores in the first
-sign-off run (docs/notes/conv-runs.md); about 3 to 5 minutes a field alone.
+sign-off run (doc/notes/conv-runs.md); about 3 to 5 minutes a field alone.
 """
 import argparse
 import sys

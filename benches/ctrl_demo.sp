@@ -10,7 +10,7 @@ ctrl_demo: the controller RTL in ngspice (d_cosim, Icarus) behind kit cells, fiv
 *   frame 4 (latch 222.5 us): SIGN = 0, LOOP_ACT high  -> count_f4 = -511 (over range)
 * Prints count_f2..4, valid_pulses (3), valid_early_v (max of VALID before frame 2, ~0 V),
 * first_valid_us (122.5) and valid_seen = 1.
-* Measured run time at tt: see docs/notes/ctrl-cosim.md.
+* Measured run time at tt: see doc/notes/ctrl-cosim.md.
 
 .model ovf_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ovf_ctrl.vvp"]
 + delay=100p

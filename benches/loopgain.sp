@@ -11,7 +11,7 @@
 *    Ti = -i_RO/(Ii + i_RO)
 *  - T = (Tv*Ti - 1)/(Tv + Ti + 2), exact for a linear loop: benches/amp_lgcheck.sp runs the same
 *    steps on a loop with a closed-form return ratio and agrees to 1e-13
-*    (docs/notes/amp-loopgain-method.md).
+*    (doc/notes/amp-loopgain-method.md).
 * RO comes from the operating point (voltage across it over the current in its body), so it
 * carries the corner's and the temperature's value. The operating point is untouched: every
 * injection source is 0 at DC.

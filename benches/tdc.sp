@@ -20,7 +20,7 @@
 *      TDC_EN falls and two loop delays later the loop must be at rest (en_rest_ok)
 * Figures: loop_ns dw_ps dead_ps fs_ns count_1..3 width_1..3_ps nl_counts rest_ok runt_fix
 *          latched_act en_rest_ok
-* Run time at tt: 5 min 8 s, one thread (docs/notes/tdc-loop-trial.md).
+* Run time at tt: 5 min 8 s, one thread (doc/notes/tdc-loop-trial.md).
 .param t0=10n wp=8n toff=1
 Vsup VSUP 0 {vdd}
 Rsup VSUP VDD 0.5

@@ -6,7 +6,7 @@
 * Figures: width_ps, count, loop_ns, dw_early_ps (passes 3-23), dw_late_ps (passes 60-80),
 * dead_ps (width less count x dw_late), loop_over_pulse (loop delay / input width: at least 1.1
 * for a 2 FS pulse, i.e. loop >= 2.2 FS), rest_ok, q_ok (the counter agrees with the CNT edges
-* modulo 8). Run time at ss_cold: 2 min 50 s (docs/notes/tdc-loop-trial.md).
+* modulo 8). Run time at ss_cold: 2 min 50 s (doc/notes/tdc-loop-trial.md).
 .param t0=10n wp=8n toff=1
 Vsup VSUP 0 {vdd}
 Rsup VSUP VDD 0.5

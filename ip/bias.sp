@@ -56,7 +56,7 @@ XPOTA OTAT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.5
 
 * ---- VREF/R loop. A PMOS pass device (PG) forces VREF across R_B: an NMOS follower with a PMOS
 * diode above it would need |VGS_P| + VDS_N + 0.8 V, which 1.62 V at ss_cold does not give (the
-* first cut did that and lost its loop gain there: docs/notes/bias-vref-loop-headroom.md).
+* first cut did that and lost its loop gain there: doc/notes/bias-vref-loop-headroom.md).
 * The OTA takes its 5 uA tail from the PMOS copy above into an NMOS tail mirror.
 XNOTD OTAT OTAT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNOTT OTS OTAT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -20,7 +20,7 @@
 * and its dead zone over corners (benches/tdc_pulse.sp, benches/tdc.sp): 6.08 ns at tt against a
 * 4.48 ns dead zone (1.36x), 9.01/6.09 ss_cold, 4.39/3.45 ff_hot, 1.27-1.47x at sf/fs -40/85 C.
 * Less than the 2x of the plan: with this loop even 1.36x leaves twice full scale latching
-* (docs/notes/tdc-settling.md); the stage count here is the knob.
+* (doc/notes/tdc-settling.md); the stage count here is the knob.
 .subckt ovf_pulse VDD VSS CA CB PULSE_N SIGN
 * ---- ORN = NOR(CA, CB), symmetric: nfet 0.42 each; pfet 1.26 in two series branches
 XONA ORN CA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

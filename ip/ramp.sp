@@ -12,7 +12,7 @@
 * VCP = VDD - |VGS(W=1.5 L=1 at 5 uA)|: that device runs at 3.3 uA/um, about 6x the units' 0.55,
 * which leaves the mirror devices 80-120 mV of VDS above their VDSAT at +-2 FS over corners
 * (benches/headroom.sp; W=2 left 24 mV at ss_cold). The input cascode is 37 mV into triode at
-* ff_hot, a ratio error common to both sides (docs/notes/ramp-headroom.md).
+* ff_hot, a ratio error common to both sides (doc/notes/ramp-headroom.md).
 XNB IBC IBC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNBM VCP IBC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPBC VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58

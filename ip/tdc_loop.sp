@@ -22,7 +22,7 @@
 *   corner (the delay stages' skew, the slow-to-fast edges at the NAND inputs, the NANDs' stacks),
 *   and the shrink per pass is DP's P-weakness against DN alone (design review L3). A single-chain
 *   loop gave -57 to +113 ps a pass over sf/fs x -40/85 C with no designed shrink at all; this
-*   loop with DP made balanced gives -3.4 to -0.4 ps (docs/notes/tdc-shrink-sign.md).
+*   loop with DP made balanced gives -3.4 to -0.4 ps (doc/notes/tdc-shrink-sign.md).
 *   The shrink pair: DP's pull-down is 2.2-5.2x its pull-up over tt, ss, ff, sf and fs at -40 and
 *   85 C and 1.62-1.98 V (benches/tdc_drive.sp), so the high pulse at HA loses its slow leading
 *   edge; HA drives XA. Shrink per pass (benches/tdc.sp, count slope): 31.8 ps tt, 52.0 ss_cold,
@@ -30,10 +30,10 @@
 *   Delay stages: uniform nfet 0.42/0.5 + pfet_01v8_lvt 1.0/0.5 inverters, each output loaded by
 *   a 5.8 x 5.8 um MIM (67 fF), so that the edges ramp at a near-constant current and settle in
 *   fewer stage delays than a self-loaded long-channel chain (0.13 ps a stage pair at a pulse of
-*   4.6 stage delays, against 1.2 ps at 5.1 for L = 1.5: docs/notes/tdc-settling.md). 14 stages
+*   4.6 stage delays, against 1.2 ps at 5.1 for L = 1.5: doc/notes/tdc-settling.md). 14 stages
 *   of about 1.2 ns: loop delay 17.3 ns tt, 25.7 ss_cold, 12.4 ff_hot.
 *   Known limit of this 60-transistor cut: dead zone 4.5 ns and latch threshold 13.1 ns at tt,
-*   so twice full scale plus the pedestal does not fit (docs/notes/tdc-settling.md).
+*   so twice full scale plus the pedestal does not fit (doc/notes/tdc-settling.md).
 *
 * Transistors: NANDs 16, drivers and 2x inverters 8, delay stages 28, taps 8 = 60.
 .subckt ovf_tdc_loop VDD VSS PULSE_N TDC_EN CNT LOOP_ACT

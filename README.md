@@ -20,7 +20,7 @@ for each sign here.
 ```
 
 The blocks are hand-written SPICE under `ip/` (one subcircuit a file, ports in
-`docs/blocks.md`), sized from the gm/ID and inverter-delay tables that `oveflux/tables.py` builds
+`doc/blocks.md`), sized from the gm/ID and inverter-delay tables that `oveflux/tables.py` builds
 from ngspice sweeps (`make tables`). The controller is synthesisable SystemVerilog
 (`rtl/ovf_ctrl.sv`) that runs inside ngspice through d_cosim and Icarus, with a transistor-level
 sky130_fd_sc_hd buffer at every crossing (`ip/ctrl_cosim.sp`).
@@ -31,7 +31,7 @@ All figures are from the schematic (no layout is drawn yet), from one `signoff r
 signoff/oveflux.toml` of commit 3e5e663 in a clean clone (`.ci/run`, 68 minutes on 8 cores, conv
 runs at reltol 1e-4 with the sparse solver). In that run four conv runs at tt (conv10 at -1 and
 -0.75 FS, conv1 at -1 and -0.5 FS) were killed by the kernel for memory (every node was kept);
-since then each conv deck keeps only the nodes it measures (docs/notes/conv-runs.md), and those rows show "-" here. The
+since then each conv deck keeps only the nodes it measures (doc/notes/conv-runs.md), and those rows show "-" here. The
 missing tt fields were then run alone on the same circuit (`signoff sim` of a design
 configuration, `benches/conv.py --fields`): conv10 at -1 and -0.75 FS gave -204 and -165, and
 conv1 at +-1 FS gave +-202; the tt figures marked "design run" combine them with the sign-off
@@ -62,7 +62,7 @@ run's fields (conv1 at -0.5 FS at tt is not run). Codes are signed counts.
 Figures in brackets are printed but judged at tt only. The planted fault `bias_no_startup` (the
 start-up injector left out) is caught by ref_startup (40 us at tt, 1.62 V). What is not met or not
 built stands in `signoff/pending` with its reason; the design review's findings and where each is
-shown are in `docs/review.md`; each design failure met is a note in `docs/notes/`.
+shown are in `doc/design_review.rst`; each design failure met is a note in `doc/notes/`.
 
 ## Commands
 
@@ -90,4 +90,4 @@ RTL self-check), `make -C rtl stat` (cell count: 149 cells of sky130_fd_sc_hd).
 `ip/` circuits, `rtl/` controller, `oveflux/` Python (tables, calibration, the conv runs),
 `benches/` ngspice decks and the conv command bench, `tb/` the RTL self-check, `signoff/` the
 configuration, the locked limits' copy and the open items, `tests/` pytest, `cases/`, `faults/`,
-`docs/` block ports, review table (`docs/review.md`) and design notes (`docs/notes/`).
+`doc/` block ports, review table (`doc/design_review.rst`) and design notes (`doc/notes/`).

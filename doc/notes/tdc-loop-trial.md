@@ -60,11 +60,11 @@ at VDS = VDD/2 is 131 uA at fs 85 C against 100 uA at sf 85 C).
    L = 1.0-1.5 um). With the shrink driver made balanced they still shrank or stretched pulses by
    -57 to +113 ps a pass over sf/fs at -40 and 85 C: the shrink's sign was not held (design review
    L3). The loop is now two mirrored halves, which cancels those terms to -3.4 to -0.4 ps
-   (docs/notes/tdc-shrink-sign.md).
+   (doc/notes/tdc-shrink-sign.md).
 2. The self-loaded long-channel stages settled too slowly: the shrink per pass rose for pulses
    under about 7 stage delays. The delay stages are now short inverters into MIM loads
-   (docs/notes/tdc-settling.md).
+   (doc/notes/tdc-settling.md).
 3. Not fixed: with 14 delay stages the dead zone (4.5 ns at tt) and the latch threshold (13.1 ns
    at tt) leave no room for twice full scale plus a pedestal; 2.2 FS by the rule above holds, but
    a pedestal of 1.36 dead zones makes twice full scale latch. About 40 stages (about 110
-   transistors) would fix it; measured once outside the netlist: docs/notes/tdc-settling.md.
+   transistors) would fix it; measured once outside the netlist: doc/notes/tdc-settling.md.

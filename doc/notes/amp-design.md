@@ -1,6 +1,6 @@
 # ovf_amp: design note (first cut)
 
-`ip/amp.sp`, subcircuit `ovf_amp VDD VSS INP INN OUTP OUTN VRC RANGE IB` (docs/blocks.md).
+`ip/amp.sp`, subcircuit `ovf_amp VDD VSS INP INN OUTP OUTN VRC RANGE IB` (doc/blocks.md).
 Schematic only; the amplifier is not part of the drawn core.
 
 ## What it is
