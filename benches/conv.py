@@ -9,6 +9,7 @@ Run time at tt (reltol 1e-4): 3 to 16 minutes a field with 24 runs sharing 8 cor
 sign-off run (doc/notes/conv-runs.md); about 3 to 5 minutes a field alone.
 """
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -25,6 +26,8 @@ def main():
                     help="comma-separated fields in FS for a design run (figures need all ten)")
     ap.add_argument("--over", type=float, default=None,
                     help="also convert +-OVER full scale and print over_code = |code| for each")
+    ap.add_argument("--over-at", default="tt",
+                    help="the corner at which the over-range fields run (default tt)")
     ap.add_argument("--no-power", action="store_true",
                     help="no whole-frame run for power (the power row is conv10's)")
     ap.add_argument("--options", default=None,
@@ -33,8 +36,9 @@ def main():
     try:
         fields = conv.FIELDS_FS if args.fields is None else tuple(
             float(f) for f in args.fields.split(","))
-        if args.over is not None:
-            fields = fields + (args.over, -args.over)
+        over = args.over if os.environ.get("SIGNOFF_CORNER") == args.over_at else None
+        if over is not None:
+            fields = fields + (over, -over)
         codes, seconds, pwr = conv.convert(args.range, fields=fields, workers=args.workers,
                                             options=args.options, power=not args.no_power)
         fig = conv.figures({f: c for f, c in codes.items() if abs(f) <= 1.0}) \
@@ -44,10 +48,13 @@ def main():
         return 1
     for f in sorted(codes):
         tag = f"{f:+.2f}".replace("+", "p").replace("-", "m").replace(".", "_")
+        wall, cpu = seconds[f]
         print(f"code_{tag} = {codes[f]}")
-        print(f"secs_{tag} = {seconds[f]:.1f}")
-    if args.over is not None:
-        for f in (args.over, -args.over):
+        print(f"secs_{tag} = {wall:.1f}")
+        print(f"cpu_{tag} = {cpu:.1f}")
+    print(f"cpu_min = {sum(cpu for _, cpu in seconds.values()) / 60:.2f}")
+    if over is not None:
+        for f in (over, -over):
             print(f"over_code = {abs(codes[f])}")
     if fig is None:
         return 0

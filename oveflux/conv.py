@@ -115,7 +115,8 @@ set num_threads=1
 * only what is measured is kept: every node of the converter over a frame runs to gigabytes
 save {saves} xtop.xan.pulse_n vsup#branch
 tran 1n {t_stop:.9g} 0 2n
-meas tran pulse_w trig v(xtop.xan.pulse_n) val={vdd / 2:.4g} fall=1 targ v(xtop.xan.pulse_n) val={vdd / 2:.4g} rise=1
+* the conversion pulse: the first PULSE_N fall after the ramps are released
+meas tran pulse_w trig v(xtop.xan.pulse_n) val={vdd / 2:.4g} td={FRAME_START + RELEASE_CYCLE * CLK_PERIOD:.9g} fall=1 targ v(xtop.xan.pulse_n) val={vdd / 2:.4g} td={FRAME_START + RELEASE_CYCLE * CLK_PERIOD:.9g} rise=1
 let pulse_ns = pulse_w*1e9
 echo "pulse_ns = $&pulse_ns"
 {meas_bits}
@@ -126,29 +127,40 @@ echo "pulse_ns = $&pulse_ns"
 
 
 def _run_one(args):
+    """Run one deck; return its log, wall seconds and CPU seconds (user + system, the kernel's
+    own count for this child)."""
     path, timeout = args
     exe = shutil.which("ngspice")
     if exe is None:
         raise ConvError("ngspice is not on PATH")
     t0 = time.monotonic()
-    try:
-        proc = subprocess.run([exe, "-b", path.name], cwd=path.parent, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ConvError(f"{path.parent.name}: ngspice ran past {timeout} s") from None
-    log = proc.stdout + proc.stderr
-    (path.parent / "run.log").write_text(log)
+    log_path = path.parent / "run.log"
+    with open(log_path, "w") as log_file:
+        proc = subprocess.Popen([exe, "-b", path.name], cwd=path.parent, stdout=log_file,
+                                stderr=subprocess.STDOUT)
+        # wait4 rather than wait: it returns this child's own resource use
+        while True:
+            pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - t0 > timeout:
+                proc.kill()
+                os.wait4(proc.pid, 0)
+                raise ConvError(f"{path.parent.name}: ngspice ran past {timeout} s")
+            time.sleep(0.2)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text()
     if proc.returncode != 0:
         raise ConvError(f"{path.parent.name}: ngspice exited {proc.returncode}:\n{log[-1500:]}")
     errors = [ln for ln in log.splitlines() if re.match(r"\s*error", ln, re.I)]
     if errors:
         raise ConvError(f"{path.parent.name}: ngspice error: {errors[0]}")
-    return log, time.monotonic() - t0
+    return log, time.monotonic() - t0, usage.ru_utime + usage.ru_stime
 
 
 def convert(rng, fields=FIELDS_FS, workers=4, timeout=3600, t_read=None, t_stop=None,
             options=None, power=True):
-    """Run every field; return ({field: code}, {field: seconds}, supply power in mW or None).
+    """Run every field; return ({field: code}, {field: (wall s, CPU s)}, power in mW or None).
 
     With power, the +FS run lasts the whole frame and its mean supply power is returned.
     """
@@ -180,8 +192,8 @@ def convert(rng, fields=FIELDS_FS, workers=4, timeout=3600, t_read=None, t_stop=
         futs = {pool.submit(_run_one, (p, timeout)): f for f, p in jobs}
         for fut in cf.as_completed(futs):
             f = futs[fut]
-            log, secs = fut.result()
-            seconds[f] = secs
+            log, secs, cpu = fut.result()
+            seconds[f] = (secs, cpu)
             names = [f"count{i}_v" for i in range(NBITS)]
             levels = parse_figures(log, names)
             codes[f] = decode_count([levels[n] for n in names], vdd)
@@ -203,7 +215,9 @@ def figures(codes):
 
 # Frame timing of the bench (benches/conv_bench.inc): the controller starts in its bench start
 # state (+ovf_running, rtl/ovf_ctrl.sv) and its first frame starts at the first CLK edge,
-# FRAME_START; it latches at cycle 18, and COUNT is read half a cycle later.
+# FRAME_START; the ramps are released at cycle 2, it latches at cycle 18, and COUNT is read half
+# a cycle later.
 FRAME_START = 0.5e-6
+RELEASE_CYCLE = 2
 FRAME_READ = FRAME_START + 18.5 * CLK_PERIOD
 T_STOP = FRAME_START + 19 * CLK_PERIOD

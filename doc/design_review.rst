@@ -1,0 +1,211 @@
+Oveflux design review table
+===========================
+
+Every finding of the design reviews, with its failing case, its severity, the fix (or the reason
+for none) and the test or run that shows it. Severity is *high* where the converter would give a
+wrong code or miss a limit, *medium* where a figure loses its margin, and *low* where only a
+diagnostic or a document is wrong. Figures named "schematic" come from ``signoff sim`` or
+``signoff run`` on the schematic netlists. No layout exists yet, so nothing here is extracted.
+Runs named "design bench" are decks under ``benches/`` that are not rows of
+``signoff/oveflux.toml``, recorded in the notes under ``doc/notes/``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and status
+   * - O1
+     - equal-width P and N shrink 20-45 ps a pass: FS reads 50-110 counts
+     - high
+     - the time axis follows the measured shrink: the ramp caps set the FS count from it
+     - ``benches/tdc.sp`` (31.8 / 52.0 / 23.4 ps at tt / ss_cold / ff_hot, ``doc/notes/tdc-settling.md``);
+       rows ``full_scale_10mT_typ``, ``full_scale_1mT_typ`` in CI. Closed.
+   * - O2
+     - an active-high XOR into a NAND entry: every code 0, or an odd loop that oscillates
+     - high
+     - active-low pulse into the entry NAND, an even number of inversions, TDC_EN low forces rest
+     - ``benches/tdc.sp`` (``rest_ok``, ``en_rest_ok``); rows ``function_10mT``, ``function_1mT``.
+       Closed.
+   * - O3
+     - comparator gate, junctions and slope-dependent delay put FS near 235 counts
+     - medium
+     - C is the whole ramp-node capacitance; the MIM units are set last from whole-converter runs
+     - ``benches/ramp_comp.sp`` and ``benches/comp_ramp.sp`` print the node capacitance and delay;
+       FS rows in CI. Closed.
+   * - O4
+     - one VREF node for both comparators: a kick moves the other's threshold by up to 80 ps
+     - medium
+     - one RC branch (20 kOhm, 4 pF) for each comparator and one for the CMFB
+     - ``benches/ramp_comp.sp`` and ``benches/comp_ramp.sp`` (kick on the other branch, 0.4 ps at
+       FS, tt). Closed at FS and tt; 0.05 FS and the other corners not run.
+   * - O5
+     - quantisation of the test and calibration points stacks to about 1.03 % FS
+     - medium
+     - FS count at the top of its window; the model's fine sweep finds the worst alignment
+     - row ``cal_error_10mT_typ``; the fine sweep waits for the model (pending ``ovf_model``).
+   * - L1
+     - standard PMOS leaves the mirror diode near 0.3 V at ss_cold: stages in triode
+     - high
+     - every PMOS diode, load and mirror is lvt; a headroom table for each stack
+     - ``benches/headroom.sp`` (design bench, +-2 FS, ss_cold), ``doc/notes/ramp-headroom.md``;
+       function rows at ss_cold. Closed at ss_cold; the ramp's input cascode sits 37 mV into triode
+       at ff_hot (a gain term common to both sides).
+   * - L2
+     - 0.05 FS is about 67 ps at ff_hot, under the dead zone: code 0, unreliable sign
+     - high
+     - a pedestal from the loop's own stages; sign from a NAND arbiter with a filter
+     - rows ``function_10mT``, ``function_1mT`` at ff_hot. Closed on the schematic.
+   * - L3
+     - with Wp = Wn the shrink changes sign at sf, 85 C
+     - high
+     - a P-weak shrink driver; two mirrored loop halves cancel every other skew
+     - ``benches/tdc.sp`` at sf and fs, -40 and 85 C (``doc/notes/tdc-shrink-sign.md``), outside CI.
+       Closed on the schematic.
+   * - L4
+     - 511 passes do not fit the window at ss_cold; a 2 FS pulse overlaps itself
+     - high
+     - counting window of cycles 2-17; loop at least 2.2 FS pulses; FS count at most 250
+     - ``benches/tdc_trial.sp``; rows ``span_10mT``, ``span_1mT``. Open in part: see R1.
+   * - L5
+     - the range switches are off at ss_cold 1.62 V: gain 1 opens
+     - high
+     - lvt transmission gates, a matched gate in each input arm
+     - ``benches/amp_dc.sp`` (R_on 154 Ohm at ss_cold); rows ``pm_*``. Closed on the schematic.
+   * - B1
+     - 200 fast stages: a conversion takes 45-150 minutes
+     - high
+     - a loop of few slow stages; one short run a field; run times in each bench header
+     - CI's CPU in the README. Open: see R3.
+   * - B2
+     - bias current 1/(mu R^2) makes FS 145-330 counts over corners
+     - high
+     - a VREF/R current feeds the transconductor and the ramps, so di/I is a resistor ratio
+     - rows ``span_10mT``, ``span_1mT`` at every corner (173-206 counts in the first cut). Closed.
+   * - B3
+     - one code of model difference at 0.5 FS is 1.2 % FS after calibration
+     - medium
+     - FS count at the top of its window; the model takes its figures from same-corner benches
+     - rows ``model_agree_10mT``, ``model_agree_1mT``. Pending: the model is not built.
+   * - B4
+     - transconductor sinks in weak inversion: 3.1 mT of offset at 3 sigma
+     - high
+     - amplifier output CM near 1.0 V; sinks of 144 um^2 at gm/ID near 6
+     - rows ``offset_10mT``, ``offset_1mT`` at tt and ss_cold. Open: see R2.
+   * - B5
+     - the comparators kick each other through the shared node
+     - medium
+     - as O4
+     - as O4.
+
+Review of the plan, second round
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 30 33
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and status
+   * - 1
+     - a field above about twice FS latches the loop and reads near zero
+     - high
+     - LOOP_ACT to the controller, sampled at cycle 17: saturation to +-511
+     - project row ``overrange_1mT`` (conv1 at +-5 FS, tt); ``tb/ovf_ctrl_tb.sv``. Fixed.
+   * - 2
+     - the VREF/R current loop has no stability or start-up check
+     - medium
+     - project row on its phase margin; start-up takes the later of the two currents
+     - project row ``pm_bias_loop`` (72 / 73 / 71 deg at tt / ss_cold / ff_hot, schematic);
+       row ``ref_startup``. Fixed.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and status
+   * - R1
+     - the loop spans 1.4 FS: pulses of 13.23 ns latch at tt; ff_hot FS sits on the loop's bend
+     - high
+     - the loop's delay tracks the ramp; +-2 FS counts at every corner
+     - Open: a project span row at every corner comes with the new loop.
+   * - R2
+     - offset four times the limit; the ramp mirror units explain it, not the comparators
+     - high
+     - an offset budget by device; larger mirror units; a comparator without lvt PMOS loads
+     - rows ``offset_10mT``, ``offset_1mT`` at tt and ss_cold. Open (pending, attempt 1 of 3).
+   * - R3
+     - CI about 500 core-minutes: a 2-core machine needs about 4 hours
+     - high
+     - 200 core-minutes in all: the CPU a pass, over-range fields at tt only
+     - CI's CPU, printed by ``.ci/run`` and recorded in the README; each conv field's CPU
+       (``cpu_*`` figures). Open.
+   * - R4
+     - the noise figure holds the amplifier and sensor only
+     - medium
+     - an estimate of the whole chain from .noise, each part printed
+     - stretch row ``noise_1mT``. Open.
+   * - R5
+     - the conv decks' pulse width measured a start glitch, not the pulse
+     - low
+     - the pulse is measured after the ramps' release; one EN start-up run
+     - ``oveflux/conv.py`` (``pulse_ns`` after cycle 2). Open in part: the EN start-up run.
+   * - R6
+     - netlists open with port and theory headers and cite the plan's review ids
+     - low
+     - a title line, label comments, sizing reasons beside devices; ports in ``doc/blocks.md``
+     - reading. Open.
+
+Review of the plan's revision
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and status
+   * - V1
+     - neither more stages nor a smaller shrink holds 2 FS at ff_hot
+     - high
+     - loop stages starved from the VREF/R current; the fewest stages that fit every corner
+     - as R1. Open.
+   * - V2
+     - quantisation budgeted against 205 counts, not the field's share of 134-154
+     - medium
+     - small pedestal share; FS count near the top of its window
+     - ``cal_error_10mT_typ``; the model's sweep. Open.
+   * - V3
+     - the offset budget was sized at tt; ss_cold adds 25 % and a 0.3 sigma mean
+     - high
+     - mean plus 3 sigma at most 12.5 % FS at ss_cold; larger mirror units
+     - rows ``offset_*`` at ss_cold. Open.
+   * - V4
+     - 66 conv runs at 241-295 s each miss 160 core-minutes
+     - high
+     - over-range fields at tt only; the CPU a pass cut; the fewest stages
+     - CI's CPU. Open in part: over-range at tt only.
+   * - V5
+     - the conv runs count at reltol 1e-4 while the loop's figures come from 1e-5
+     - medium
+     - the conv tolerance chosen from the count error against 1e-5 at every corner
+     - the count-error table in ``doc/notes/conv-runs.md``. Open.
