@@ -1,28 +1,4 @@
-* ovf_amp: fully differential two-stage Miller amplifier (nulling resistor) with continuous-time
-* CMFB, in an inverting resistive-feedback stage of gain 1 or 10.
-*
-* Ports: VDD VSS INP INN OUTP OUTN VRC RANGE IB
-*   INP, INN  : sensor side (CM 0.8-1.0 V); each arm is Rin = 18 kOhm plus an always-on gate here,
-*               and the sensor's own 2 kOhm outside, so Rin_total = 20 kOhm
-*   OUTP, OUTN: OUTP-OUTN = +gain*(INP-INN); output CM = VRC*(Rb+Ra/2)/Rb = 0.8 V*9/7 = 1.029 V
-*               by the divider, 1.04 V as simulated (the CMFB pair's small systematic imbalance)
-*   VRC       : the amplifier's own VREF branch (0.8 V), the CMFB target; a gate, no DC current
-*   RANGE     : high = gain 10 (Rf = 200 kOhm), low = gain 1 (Rf = 20 kOhm); complement made here
-*   IB        : 5 uA sourced into the NMOS diode MB0; every current here is a copy of it
-* Supply current: 65.5 uA at tt with IB = 5 uA (IB included): 11 units of IB plus the feedback and
-* CM-sense currents that the output stage delivers; it scales with IB (90 uA at ff_hot with the
-* bias block's 7.1 uA) (benches/amp_dc.sp).
-* Topology: NMOS lvt pair M1A/M1B into PMOS lvt loads whose gates are the CMFB's output VCM, PMOS
-* lvt common-source second stage M2A/M2B over NMOS sinks; Cc + Rz from each first-stage node to its
-* own output. The CMFB senses the outputs through a res_high_po divider (Ra, Rb) and compares the
-* divided CM with VRC in a degenerated NMOS pair whose diode sets VCM.
-* Side A: M1A gate VGA takes INP's arm; its second-stage drain OA is non-inverting from VGA, so OA is
-* OUTP and feeds back to VGB; OB is OUTN and feeds back to VGA.
-* Loop-gain bench hook (benches/loopgain.sp): each output leaves through a small series poly
-* resistor RO (about 510 Ohm, a 1 GHz corner with the load; it also isolates the load from the
-* Miller node). The bench injects across it and into it, at the nets xdut.oa/xdut.ob/OUTP/OUTN.
-* Sizes from build/tables (python3 -m oveflux.tables: W = 5 um, |VDS| = 0.6 V) and, for L > 2 um,
-* from benches/amp_sweep.sp (L = 4 and 8); the sizing and headroom table is doc/notes/amp-design.md.
+* Fully differential amplifier, gain 1 or 10
 .subckt ovf_amp VDD VSS INP INN OUTP OUTN VRC RANGE IB
 
 * ---- bias: IB (5 uA) into the diode unit; NMOS unit = nfet_01v8_lvt W=6 L=2, 0.83 uA/um, gm/ID 15
@@ -65,7 +41,8 @@ XMLFB N1B VCM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64 
 XMLCA N1A VCM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMLCB N1B VCM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* ---- second stage: pfet_01v8_lvt W=28 L=1 (4 fingers), 20 uA = 0.71 uA/um, gm/ID about 10
+* ---- second stage (OA is OUTP and feeds back to VGB; OB is OUTN)
+* pfet_01v8_lvt W=28 L=1 (4 fingers), 20 uA = 0.71 uA/um, gm/ID about 10
 * (gmid_pfet_01v8_lvt_L1.0_tt: 10 at 0.75 uA/um), gm2 215 uS at tt; its VSG (0.62 V tt, 0.80 V
 * ss_cold, 0.45 V ff_hot, simulated) sets the first-stage CM and the loads' VSD
 XM2A OA N1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
@@ -93,7 +70,8 @@ XCCB6 ZB OB sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCCB7 ZB OB sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCCB8 ZB OB sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * output series resistors: res_high_po_1p41 l=1, about 510 Ohm (221 Ohm head + 288 Ohm body at
-* tt): with the 0.3 pF load a 1 GHz corner; the loop-gain bench's break point
+* tt): with the 0.3 pF load a 1 GHz corner. benches/loopgain.sp breaks the loop here (xdut.oa,
+* xdut.ob against OUTP, OUTN), so keep these nets' names
 XROA OA OUTP VSS sky130_fd_pr__res_high_po_1p41 l=1
 XROB OB OUTN VSS sky130_fd_pr__res_high_po_1p41 l=1
 
@@ -134,7 +112,7 @@ XMCD2B CD2 CD2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64
 
 * ---- feedback network. Every gate is the same lvt transmission gate: nfet_01v8_lvt W=80 L=0.15
 * (8 fingers) with pfet_01v8_lvt W=160 L=0.35 (16 fingers), bulks at the rails. At ss_cold both
-* devices sit near threshold at a CM of 0.82-1.0 V (design review L5): a W=20/40 gate measured
+* devices sit near threshold at a CM of 0.82-1.0 V: a W=20/40 gate measured
 * 615 Ohm at worst (CM 0.86 V), so 4x; in place, 154 Ohm at worst over the sensor's CM range at
 * ss_cold, 38 Ohm at tt (benches/amp_dc.sp, ron_*), within the 200 Ohm budget.
 * Rin: res_high_po_1p41 l=76.8 (18 kOhm: 221 Ohm head + 230.7 Ohm/um body at tt), gate at the VG end

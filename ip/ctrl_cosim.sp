@@ -1,12 +1,6 @@
-* ovf_ctrl_x: the conversion controller (rtl/ovf_ctrl.sv) run in Icarus through ngspice's d_cosim.
-* Every crossing passes a transistor-level sky130_fd_sc_hd__buf_2: pin -> buf_2 -> adc_bridge on
-* the way in, dac_bridge -> buf_2 -> pin on the way out, so no XSPICE bridge reads or drives a
-* pin: the analog side sees a kit input (about 2 fF) as its load and a kit driver on each control.
-* The Icarus image is built by `make -C rtl` (build/rtl/ovf_ctrl.vvp); the deck defines the
-* d_cosim model (see below). The kit cells need no include: signoff copies the sky130_fd_sc_hd
-* subcircuits that a cell or deck names into the run's cells.spice.
-* Ports: VDD VSS, inputs CLK EN RANGE Q0 Q1 Q2 SIGN LOOP_ACT, outputs EN_A RANGE_A RAMP_RST TDC_EN
-* CNT_CLR, COUNT0..COUNT9 (LSB first; two's complement), VALID.
+* Controller in Icarus through d_cosim
+* Every crossing passes a transistor-level sky130_fd_sc_hd__buf_2, so no XSPICE bridge reads or
+* drives a pin. The deck that includes this file defines the d_cosim model ovf_ctrl_vvp.
 .subckt ovf_ctrl_x VDD VSS CLK EN RANGE Q0 Q1 Q2 SIGN LOOP_ACT
 + EN_A RANGE_A RAMP_RST TDC_EN CNT_CLR
 + COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 COUNT7 COUNT8 COUNT9 VALID

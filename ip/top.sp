@@ -1,8 +1,4 @@
-* ovf_top: the Oveflux IP, analog part and controller.
-*
-* Ports: VDD VSS INP INN VREF CLK EN RANGE COUNT0 .. COUNT9 VALID
-* The controller (rtl/ovf_ctrl.sv) runs through d_cosim inside ovf_ctrl_x (ip/ctrl_cosim.sp), with a
-* kit buffer at every crossing; the deck that uses ovf_top defines the model ovf_ctrl_vvp.
+* Oveflux top level
 .subckt ovf_top VDD VSS INP INN VREF CLK EN RANGE
 + COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 COUNT7 COUNT8 COUNT9 VALID
 XAN VDD VSS INP INN VREF EN_A RANGE_A RAMP_RST TDC_EN CNT_CLR Q0 Q1 Q2 SIGN LOOP_ACT ovf_analog
