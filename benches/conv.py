@@ -30,17 +30,21 @@ def main():
                     help="the corner at which the over-range fields run (default tt)")
     ap.add_argument("--no-power", action="store_true",
                     help="no whole-frame run for power (the power row is conv10's)")
+    ap.add_argument("--power-at", default="tt",
+                    help="the corner at which the +FS run lasts a whole frame for power (default tt)")
     ap.add_argument("--options", default=None,
                     help="ngspice .options for a design run (default: oveflux.conv.SPICE_OPTIONS)")
     args = ap.parse_args()
     try:
         fields = conv.FIELDS_FS if args.fields is None else tuple(
             float(f) for f in args.fields.split(","))
-        over = args.over if os.environ.get("SIGNOFF_CORNER") == args.over_at else None
+        corner = os.environ.get("SIGNOFF_CORNER")
+        over = args.over if corner == args.over_at else None
+        power = not args.no_power and corner == args.power_at
         if over is not None:
             fields = fields + (over, -over)
         codes, seconds, pwr = conv.convert(args.range, fields=fields, workers=args.workers,
-                                            options=args.options, power=not args.no_power)
+                                            options=args.options, power=power)
         fig = conv.figures({f: c for f, c in codes.items() if abs(f) <= 1.0}) \
             if args.fields is None else None
     except Exception as exc:  # any failure is a failed bench, never a figure
