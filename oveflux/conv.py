@@ -25,12 +25,11 @@ FULL_SCALE_MT = {10: 10.0, 1: 1.0}
 CLK_PERIOD = 1e-6
 FRAME = 50 * CLK_PERIOD
 NBITS = 10
-# The loop loses about 30 ps a pass out of a 17 ns loop, so the count follows the solver's
-# tolerance a little: +0.3 FS at tt read 93, 92 and 91 at reltol 1e-5, 1e-4 and 1e-3, in 494, 281
-# and 180 s. 1e-4 is the trade between CI time and a count of error. KLU gave the same code as
-# the sparse solver in 82% of its CPU time (-0.05 FS at tt: 241 s against 295 s), but it has run
-# one field only: the sparse solver, which ran every corner, stays until KLU has too.
-SPICE_OPTIONS = "reltol=1e-4"
+# Counts follow the solver's tolerance a little, because the loop loses about 30 ps a pass out of
+# 17 ns. The choice and its count-error table are in doc/notes/conv-runs.md. KLU gives the same
+# codes as the sparse solver at tt, ss_cold and ff_hot in 81-87 % of its CPU. Never relax the
+# truncation tolerance (xtrtol, which d_cosim imposes): xtrtol=7 read 8 % low.
+SPICE_OPTIONS = "reltol=1e-4 klu"
 
 
 class ConvError(RuntimeError):

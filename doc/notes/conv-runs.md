@@ -15,3 +15,33 @@ is conv10's). The KLU solver gave the same code as the sparse one in 82% of the 
 field (-0.05 FS at tt: 241 s against 295 s); it is not used until it has run every corner. The
 CI time stays above the plan's 30-minute aim (design review B1): a loop of fewer
 passes (larger dW) or a smaller pedestal would shorten it, and both move the count budget.
+
+## Solver options
+
+The conv runs count at `reltol=1e-4` with the KLU solver (`oveflux.conv.SPICE_OPTIONS`). The
+design runs below used conv10 on the first cut's circuit (the committed loop and comparator of
+commit 9f523bd), schematic, one ngspice thread a run, `benches/conv.py --fields ... --options`.
+Codes are signed counts; CPU is each run's own user and system time.
+
+| options | corner | +0.5 FS code, CPU | -1 FS code, CPU |
+|---|---|---|---|
+| reltol=1e-5 (reference) | tt | 127, 532 s | -206, 807 s |
+| reltol=1e-4 | tt | 126, 282 s | -204, 426 s |
+| reltol=1e-4 klu | tt | 126, 238 s | -204, 369 s |
+| reltol=1e-4 | ff_hot | 120, 282 s | -206, 441 s |
+| reltol=1e-4 klu | ff_hot | 120, 230 s | -206, 356 s |
+| reltol=1e-4 | ss_cold | 114, 325 s | -173, 470 s |
+| reltol=1e-4 klu | ss_cold | 114, 276 s | -173, 392 s |
+| reltol=3e-5 xtrtol=7 klu | tt | 124, 203 s | -201, 299 s |
+| reltol=1e-4 xtrtol=7 klu | tt | 116, 142 s | not run |
+| reltol=3e-5 xtrtol=7 klu abstol=1e-10 vntol=1e-5 | tt | 123, 203 s | not run |
+| reltol=3e-5 xtrtol=7 klu method=gear | tt | 122, 248 s | not run |
+
+KLU gave exactly the sparse solver's codes at all three corners in 81-87 % of its CPU, so the conv
+runs now use it. Relaxing the truncation tolerance that any XSPICE element imposes (`xtrtol`)
+is cheaper but reads low: 8 % at reltol 1e-4 and 2-3 % at 3e-5, more than the tolerance itself
+costs. Against the 1e-5 reference, reltol 1e-4 reads 1 count low at +0.5 FS and 2 at -1 FS at tt
+(0.8 % and 1.0 % of the code), nearly in proportion to the code, which a two-point line for each
+sign absorbs as gain. The reference at 1e-5 was run at tt only. The full table (+-0.3, +-0.5 and
++-1 FS at every corner against 1e-5) is still to be run on the final loop, because the loop's
+time points decide it.
