@@ -2,7 +2,8 @@
 * the ramp mirrors at +-2 full scale (design review L1), with the ramps held at 0.9 V (above VREF,
 * the top of their useful swing). One operating point at +2 FS: side A then carries I+2di and side B
 * I-2di, and each figure is the lesser of the two sides, so -2 FS is the mirror image. Design bench; run with --schematic (it reads device
-* parameters by name). Prints the least margin of each stack and of all (min_margin_mv).
+* parameters by name). Prints the least margin of each stack and of all (min_margin_mv), and
+* the output unit's gm/ID and VDSAT, DP and VCP.
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vref vref_pin 0 0.8
@@ -48,6 +49,14 @@ op
   echo "mirror_out_mv = $&g_mirror_out"
   let g_casc_out = (mg[10] + mg[11] - abs(mg[10] - mg[11]))/2
   echo "casc_out_mv = $&g_casc_out"
+  let gmid_unit = @m.xr.xma1.msky130_fd_pr__pfet_01v8_lvt[gm]/abs(@m.xr.xma1.msky130_fd_pr__pfet_01v8_lvt[id])
+  echo "gmid_unit = $&gmid_unit"
+  let vdsat_unit_mv = abs(@m.xr.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+  echo "vdsat_unit_mv = $&vdsat_unit_mv"
+  let dp_v = v(dp)
+  echo "dp_v = $&dp_v"
+  let vcp_v = v(xr.vcp)
+  echo "vcp_v = $&vcp_v"
   let mworst = vecmin(mg)
   echo "min_margin_mv = $&mworst"
 

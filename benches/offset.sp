@@ -5,9 +5,12 @@
 *   offset = -dt(0) * B_half / (dt(half) - dt(0))
 * Every block is the converter's own (ovf_analog), the loop held at rest (TDC_EN low) and the
 * counter cleared; RAMP_RST from the bench with 100 ps edges through 50 Ohm.
-* Run time at tt: about 9 s a sample.
+* Run time at tt: 10.6 s of CPU a sample (30 samples, 317 s).
 .include ip/core.sp
 .include ip/analog.sp
+* Tighten reltol: at 1e-3 the crossing times carry errors of tens of ps that cancel only
+* between identical sides (doc/notes/offset-bench-tolerance.md).
+.options reltol=1e-4
 .param vdiff=0 rlev=0
 Vsup sup 0 {vdd}
 Rsup sup vdd 0.5

@@ -1,10 +1,12 @@
 * ramp_comp: transconductor, ramp pair and both comparators with the bias, at a set
 * differential input (gm input driven from the bench at the amplifier's output CM of 1.0 V).
-* Prints di/I, each side's crossing time after reset release, the pulse (tB - tA), the ramp
-* node's whole capacitance from its slope, and each comparator's delay past its ramp crossing.
+* Prints di/I, the supply current at rest, each side's crossing time after reset release, the
+* pulse (tB - tA), the ramp node's whole capacitance from its slope (K = 4) with the T0 it gives,
+* and each comparator's delay past its ramp crossing.
 * Design review O4/B5: how far comparator A's trip moves comparator B's threshold (its VREF
 * branch at its crossing, less A's own branch at A's crossing: vrb_kick_uv), and that as a shift
 * of B's crossing time at B's slope (kick_ps).
+.include ip/core.sp
 .param vdiff=0.1
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -36,7 +38,8 @@ op
 let ip_ua = i(vmp)*1e6
 let in_ua = i(vmn)*1e6
 let di_i = (ip_ua - in_ua)/(ip_ua + in_ua)
-print ip_ua in_ua di_i v(dp) v(dn) v(xg.sp) v(xc.xr.vcp) v(xc.xr.sa)
+let isup_ua = -i(vdd)*1e6
+print ip_ua in_ua di_i isup_ua v(dp) v(dn) v(xg.sp) v(xc.xr.vcp) v(xc.xr.sa)
 tran 5p 300n 150n
 meas tran ta trig v(rst) val=0.9 fall=1 targ v(ca) val=0.9 rise=1
 meas tran tb trig v(rst) val=0.9 fall=1 targ v(cb) val=0.9 rise=1
@@ -48,6 +51,7 @@ meas tran ca_t when v(ca)=0.9 rise=1
 let slope_a = 0.3/(sa2 - sa1)
 let cnode_pf = 4*op1.ip_ua*1e-6/slope_a*1e12
 let pulse_ns = (tb - ta)*1e9
+let t0_ns = cnode_pf*0.8/(2*(op1.ip_ua + op1.in_ua))*1e3
 let ta_ns = ta*1e9
 let tb_ns = tb*1e9
 let dly_a_ps = (ca_t - xa)*1e12
@@ -63,6 +67,6 @@ let dva = vrax - vra0
 let dvb = vrbx - vrb0
 let vrb_kick_uv = (dvb - dva)*1e6
 let kick_ps = (dvb - dva)/(0.3/(sb2 - sb1))*1e12
-print op1.di_i ta_ns tb_ns pulse_ns cnode_pf dly_a_ps vrb_kick_uv kick_ps
+print op1.di_i ta_ns tb_ns pulse_ns cnode_pf t0_ns dly_a_ps vrb_kick_uv kick_ps
 .endc
 .end

@@ -21,3 +21,9 @@ at tt (30 samples) its two comparators' offset difference was 12.5 mV at 3 sigma
 on the 10 mT range, and its delay 1.5 ns. Its pair adds about 0.12 pF to each ramp node, which
 moves the full-scale count, so it is not in this cut: it needs the ramp capacitors resized and a
 whole-converter run first. This first cut is attempt 1 of 3 on these rows.
+
+**Second cut.** Measured device by device (`doc/notes/offset-budget.md`), the first cut's offset
+came mostly from the ramp mirrors: the mirror diode alone gave 1.7 mT (1 sigma) on the 10 mT
+range at tt and its four output units 0.9 mT, against 0.8 mT for the first cut's comparator
+loads and 0.2 mT for each comparator of the second cut. The cause above was inferred from the
+ratio between the ranges, which only places the offset after the amplifier.
