@@ -1,5 +1,5 @@
 * headroom: saturation margin (|VDS| - |VDSAT|, mV) of every device in the transconductor and
-* the ramp mirrors at +-2 full scale (design review L1), with the ramps held at 0.9 V (above VREF,
+* the ramp mirrors at +-2 full scale, with the ramps held at 0.9 V (above VREF,
 * the top of their useful swing). One operating point at +2 FS: side A then carries I+2di and side B
 * I-2di, and each figure is the lesser of the two sides, so -2 FS is the mirror image. Design bench; run with --schematic (it reads device
 * parameters by name). Prints the least margin of each stack and of all (min_margin_mv), and

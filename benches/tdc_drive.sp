@@ -1,6 +1,6 @@
 * tdc_drive: the loop's shrink driver (XDPN/XDPP of ip/tdc_loop.sp, same devices and junctions),
 * pull-down against pull-up at VDS = VDD/2 with the gate at the rail: the P-weak ratio that sets
-* the sign of the shrink (design review L3: at least 2 at every corner, sf and fs at -40 and 85 C
+* the sign of the shrink (at least 2 at every corner, sf and fs at -40 and 85 C
 * included). Figures: idn_ua, idp_ua, pd_over_pu.
 Vsup VDD 0 {vdd}
 Vh HN 0 {vdd/2}

@@ -144,12 +144,16 @@ Review of the first cut
      - the loop spans 1.4 FS: pulses of 13.23 ns latch at tt; ff_hot FS sits on the loop's bend
      - high
      - the loop's delay tracks the ramp; +-2 FS counts at every corner
-     - Open: a project span row at every corner comes with the new loop.
+     - Open (pending ``span_2fs``, attempt 1 of 3): an RC-timed loop missed 2 FS at tt and was not
+       adopted (``doc/notes/tdc-span.md``). The span row comes with the loop that meets it.
    * - R2
      - offset four times the limit; the ramp mirror units explain it, not the comparators
      - high
      - an offset budget by device; larger mirror units; a comparator without lvt PMOS loads
-     - rows ``offset_10mT``, ``offset_1mT`` at tt and ss_cold. Open (pending, attempt 1 of 3).
+     - rows ``offset_10mT``, ``offset_1mT`` at tt and ss_cold, 30 samples (``benches/offset.sp``);
+       budget by device in ``doc/notes/offset-budget.md`` (``benches/offset_sens.py``). Design runs,
+       schematic: -1.04..1.13 mT at tt and -1.06..1.18 mT at ss_cold on the 10 mT range,
+       -0.28..0.29 mT at ss_cold on the 1 mT range. Fixed; CI's figures are in the README.
    * - R3
      - CI about 500 core-minutes: a 2-core machine needs about 4 hours
      - high
@@ -160,17 +164,23 @@ Review of the first cut
      - the noise figure holds the amplifier and sensor only
      - medium
      - an estimate of the whole chain from .noise, each part printed
-     - stretch row ``noise_1mT``. Open.
+     - stretch row ``noise_1mT`` (``benches/noise.sp``, every part printed,
+       ``doc/notes/noise-estimate.md``): 60 / 72 / 52 uT at tt / ss_cold / ff_hot, against 16.
+       Fixed as an estimate. The figure misses the stretch limit: the loop's flicker noise
+       dominates, and it is open with the loop's device sizes (``doc/notes/tdc-mismatch.md``).
    * - R5
      - the conv decks' pulse width measured a start glitch, not the pulse
      - low
      - the pulse is measured after the ramps' release; one EN start-up run
-     - ``oveflux/conv.py`` (``pulse_ns`` after cycle 2). Open in part: the EN start-up run.
+     - ``oveflux/conv.py`` (``pulse_ns`` after cycle 2); ``benches/en_start.sp``, one run at tt
+       and one at ff_hot (``doc/notes/en-start.md``): one PULSE_N fall in each counting window,
+       none outside. Fixed.
    * - R6
      - netlists open with port and theory headers and cite the plan's review ids
      - low
      - a title line, label comments, sizing reasons beside devices; ports in ``doc/blocks.md``
-     - reading. Open.
+     - reading. Open in part: the amplifier, controller wrapper, top level, comparator and the
+       new benches open with a title; the other netlists keep port headers.
 
 Review of the plan's revision
 -----------------------------
@@ -203,9 +213,36 @@ Review of the plan's revision
      - 66 conv runs at 241-295 s each miss 160 core-minutes
      - high
      - over-range fields at tt only; the CPU a pass cut; the fewest stages
-     - CI's CPU. Open in part: over-range at tt only.
+     - CI's CPU. Open in part: over-range fields and the power frame at tt only, KLU
+       (``doc/notes/conv-runs.md``).
    * - V5
      - the conv runs count at reltol 1e-4 while the loop's figures come from 1e-5
      - medium
      - the conv tolerance chosen from the count error against 1e-5 at every corner
-     - the count-error table in ``doc/notes/conv-runs.md``. Open.
+     - the solver table in ``doc/notes/conv-runs.md`` (tt against 1e-5; KLU against the sparse
+       solver at every corner). Open: the table at every corner waits for the final loop.
+
+Found while fixing the first cut
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and status
+   * - M1
+     - with the kit's mismatch the loop's shrink per pass changes sign (6 of 9 samples at tt)
+     - high
+     - open: delay devices large enough, or a shrink large enough, that random skew cannot reverse
+       it
+     - loop alone, 10 samples at tt (design bench, ``doc/notes/tdc-mismatch.md``). Open (pending
+       ``loop_mismatch``).
+   * - M2
+     - the offset bench at the default tolerance read device sensitivities up to 5 times wrong
+     - medium
+     - ``benches/offset.sp`` at reltol 1e-4, within 1 % of 1e-5
+     - ``doc/notes/offset-bench-tolerance.md``. Fixed.

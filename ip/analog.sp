@@ -3,7 +3,7 @@
 * Ports: VDD VSS INP INN VREF EN_A RANGE_A RAMP_RST TDC_EN CNT_CLR Q0 Q1 Q2 SIGN LOOP_ACT
 *   INP, INN : the sensor (CM 0.9 V, +-100 mV differential at full scale on the 10 mT range)
 *   VREF     : 0.8 V from the pin; 2 pF MIM decoupling here, then one RC branch for each
-*              comparator and one for the amplifier's CMFB (design review O4, B5): 20 kOhm
+*              comparator and one for the amplifier's CMFB: 20 kOhm
 *              res_high_po and 4 pF MIM each (tau 80 ns; one comparator's ~10 fC kick moves its
 *              own branch by 2.5 mV and the other's by a 1/(1+R_branch/R_pin) share of the pin's
 *              0.25 mV, which its 4 pF filters further)

@@ -1,17 +1,7 @@
-* ovf_comp: continuous-time comparator, ramp against its own VREF branch. No hysteresis.
-*
-* Ports: VDD VSS INP INM OUT IB
-*   INP: the ramp; INM: VREF through this comparator's own RC branch (design review O4/B5)
-*   OUT rises when INP passes INM; IB takes 5 uA from the bias block
-*
-* Chain: resistor-loaded cascoded preamplifier (gain about 6, no PMOS in it, so its offset is the
-* pair's and the resistors') -> five-transistor OTA used as a current switch -> PMOS common
-* source whose trip sits at the OTA's own balance (replica of the OTA's mirror) -> two inverters.
-* Every bias current is a ratio of IB through L=4 units matched to the IB diode; nothing rests at
-* a level far from where it switches except O (VDD) and Y (VSS).
-* Currents at tt (IB = 5.1 uA from ovf_bias): IB 5.1 + preamp 13.3 + OTA 8.2 + cascode bias 2.0
-* + bleeds 0.6 (+ CS 0.6 once OUT is high) = 28.7 uA, 29.3 uA high (benches/comp_ramp.sp).
-* Sizes from build/tables/gmid_*_tt.csv and _ss_cold.csv (quoted beside each device).
+* Ramp comparator
+* Preamplifier with resistor loads, then a five-transistor OTA switched fully by it, a PMOS
+* common source that copies the OTA's mirror (so it trips at the OTA's balance), two inverters.
+* No hysteresis. 28.7 uA at tt, 29.3 uA with OUT high (benches/comp_ramp.sp).
 .subckt ovf_comp VDD VSS INP INM OUT IB
 * ---- bias. IB diode W=8 L=4 (W/L 2, 0.625 uA/um: gm/ID 16, gmid_nfet_01v8_lvt_L2.0); every
 * NMOS mirror is a width ratio of it at L=4: 32 um^2 keeps the diode's own Vth error, which

@@ -1,12 +1,6 @@
-* ovf_gm: source-degenerated transconductor that splits its tail into I +- di.
-*
-* Ports: VDD VSS INP INN DP DN IB
-*   INP, INN: the amplifier's outputs (CM about 1.0 V, +-50 mV each side at full scale)
-*   DP, DN  : sink I+di and I-di from the ramp's PMOS mirror diodes (I = 10 uA each side)
-*   IB      : 10 uA sourced by the bias block's VREF/R copy into the tail diode here
-* di = (INP-INN)/(R_DEG + 2/gm): R_DEG + 2/gm is 100 kOhm at tt (from di/I = 0.102 at
-* +100 mV). The bias's I = VREF/R_B (80 kOhm of the same res_high_po) makes di/I a resistor ratio
-* (design review B2).
+* Degenerated transconductor
+* di = (INP-INN)/(R_DEG + 2/gm), 100 kOhm at tt (di/I = 0.102 at +100 mV). The tail is VREF/R_B
+* of the same res_high_po, so di/I is a resistor ratio.
 .subckt ovf_gm VDD VSS INP INN DP DN IB
 * tail diode and the two 10 uA sinks: nfet_01v8 W=20 L=20 (400 um^2 each, sigma(Vth) 0.17 mV),
 * because the sinks' mismatch is a direct offset term (300-360 uT/mV); the same W/L as the

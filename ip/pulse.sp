@@ -6,7 +6,7 @@
 *   PULSE_N : low from the first crossing until a pedestal delta after the second: the OR of the
 *             two (ORN falls at the first crossing) ended by their AND (ANDN falls at the second)
 *             delayed by delta. The zero-field pulse is delta wide, so a small field still enters
-*             the loop above its dead zone (design review L2)
+*             the loop above its dead zone
 *   SIGN    : high when CA rose first (positive field): cross-coupled NAND arbiter G1/G2 with a
 *             metastability filter; it holds while both inputs stay high and is read at latch time
 *

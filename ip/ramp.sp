@@ -1,12 +1,6 @@
-* ovf_ramp: twin wide-swing cascode mirrors charging MIM ramp capacitors, with reset switches.
-*
-* Ports: VDD VSS DP DN RAMPA RAMPB RST IBC
-*   DP, DN : the mirror input diodes; the transconductor sinks I+di from DP and I-di from DN
-*   RAMPA  : charged by K*(I+di), RAMPB by K*(I-di), K = 4 (four unit output devices each side)
-*   RST    : high holds both ramps at VSS
-*   IBC    : 5 uA sourced by the bias block (its VREF/R-law copy IR_TDC), sets the cascode gate VCP
-* T0 = C_node*VREF/(K*I): C_node (MIM, comparator gate, junctions, wire) is set from the loop's
-* measured shrink per pass so that full scale gives 205 counts at tt (architecture.md).
+* Ramp pair
+* T0 = C_node*VREF/(K*I) with K = 4. C_node (MIM, comparator gate, junctions, wire) is set from
+* whole-converter runs for a full-scale count near 210 at tt.
 .subckt ovf_ramp VDD VSS DP DN RAMPA RAMPB RST IBC
 * ---- cascode bias: 5 uA into an NMOS diode, mirrored 1:1 to pull from a narrow PMOS diode.
 * VCP = VDD - |VGS(W=2 L=2 at 5 uA)| leaves the mirror devices 80-115 mV of VDS above their
@@ -32,13 +26,13 @@ XMA3 SA DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.
 XMA4 SA DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * output cascode: four units' worth in one W=80 device (L=0.5: its mismatch only moves VDS)
 XCA1 RAMPA VCP SA VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* ramp capacitor: four MIM units of 11.5 x 11.5 um (0.27 pF each at 2 fF/um^2), set so that +FS
-* gives about 205 counts at tt with the loop and pedestal of ip/tdc_loop.sp and ip/pulse.sp (192
-* with 11 x 11 um in the whole converter, reltol 1e-5); drawn common-centroid with side B
-XCRA1 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-XCRA2 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-XCRA3 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-XCRA4 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+* ramp capacitor: four MIM units of 11.25 x 11.25 um (0.25 pF each at 2 fF/um^2) for a full-scale
+* count near 210 at tt (11 x 11 um read +-204, conv10 at reltol 1e-4 with KLU); common-centroid
+* with side B
+XCRA1 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
+XCRA2 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
+XCRA3 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
+XCRA4 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
 * reset switch: W=2 L=0.15 holds the ramp within ~50 mV of VSS against 44 uA
 XSA RAMPA RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -50,10 +44,10 @@ XMB2 SB DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.
 XMB3 SB DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMB4 SB DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XCB1 RAMPB VCP SB VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XCRB1 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-XCRB2 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-XCRB3 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-XCRB4 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+XCRB1 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
+XCRB2 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
+XCRB3 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
+XCRB4 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
 XSB RAMPB RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * estimated wire load of each ramp net (about 100 um of met2 to the comparator)
 CWA RAMPA VSS 10f

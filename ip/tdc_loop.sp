@@ -20,7 +20,7 @@
 *   its twin in half A. A gate's width change (trailing-edge delay minus leading-edge delay)
 *   changes sign with the polarity, so every skew in the loop cancels between the halves at every
 *   corner (the delay stages' skew, the slow-to-fast edges at the NAND inputs, the NANDs' stacks),
-*   and the shrink per pass is DP's P-weakness against DN alone (design review L3). A single-chain
+*   and the shrink per pass is DP's P-weakness against DN alone. A single-chain
 *   loop gave -57 to +113 ps a pass over sf/fs x -40/85 C with no designed shrink at all; this
 *   loop with DP made balanced gives -3.4 to -0.4 ps (doc/notes/tdc-shrink-sign.md).
 *   The shrink pair: DP's pull-down is 2.2-5.2x its pull-up over tt, ss, ff, sf and fs at -40 and

@@ -15,7 +15,7 @@ ramps, delays the differential current by about C_gate/(3 gm), 0.24 ns for 12 um
 
 **Fix.** The new cut (ip/comp.sp) keeps PMOS out of the first stage: a resistor-loaded,
 cascoded preamplifier (gain about 6) ahead of a small five-transistor OTA, bias mirrors at L=4.
-`benches/comp_mc.sp`, 30 samples at tt (`signoff sim dev/comp.toml comp_mc --samples 30`):
+`benches/comp_mc.sp`, 30 samples at tt (`signoff sim benches/design.toml comp_mc --samples 30`):
 offset 2.7 and 3.2 mV (1 sigma) for the two comparators, 8.0 and 9.7 mV at 3 sigma; their
 difference 12.5 mV at 3 sigma, with 12 um^2 a pair device and 0.11 pF more on the ramp node.
 What that costs the converter: 12.5 mV over the ramp's 40 mV/ns is 310 ps, 0.68 mT on the
