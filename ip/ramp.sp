@@ -27,7 +27,7 @@ XMA4 SA DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.
 * output cascode: four units' worth in one W=80 device (L=0.5: its mismatch only moves VDS)
 XCA1 RAMPA VCP SA VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 * ramp capacitor: four MIM units of 11.25 x 11.25 um (0.25 pF each at 2 fF/um^2) for a full-scale
-* count near 210 at tt (11 x 11 um read +-204, conv10 at reltol 1e-4 with KLU); common-centroid
+* count near 210 at tt (conv10, reltol 1e-4 with KLU: +-211 here, +-204 with 11 x 11 um); common-centroid
 * with side B
 XCRA1 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
 XCRA2 RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
