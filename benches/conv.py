@@ -1,13 +1,7 @@
 #!/usr/bin/env python3
-"""Command bench conv10 / conv1: the whole converter on transistors at +-0.05, 0.3, 0.5, 0.75 and
-1 of full scale, one short ngspice run a field, four at a time (one thread each), calibrated by
-oveflux.calibrate. Prints fs_code (at +FS and at -FS), function_ok, cal_err_pct and power_mw,
-and each field's code and run time; with --over X also +-X full scale (over_code, the saturated
-|code| that an over-range field must give: the loop latches and the controller saturates).
-Exits non-zero when any simulation fails.
-Run time at tt (reltol 1e-4): 3 to 16 minutes a field with 24 runs sharing 8 cores in the first
-sign-off run (doc/notes/conv-runs.md); about 3 to 5 minutes a field alone.
-"""
+"""Whole-converter conversion bench (conv10, conv1)."""
+# CPU a corner in the sign-off run of commit b4652f9 (reltol 1e-4, KLU, 24 runs sharing 8 cores):
+# conv10 70 / 66 / 64 core-minutes at tt / ss_cold / ff_hot, conv1 69 / 64 / 63.
 import argparse
 import os
 import sys

@@ -97,7 +97,8 @@ Review of the plan
      - transconductor sinks in weak inversion: 3.1 mT of offset at 3 sigma
      - high
      - amplifier output CM near 1.0 V; sinks of 144 um^2 at gm/ID near 6
-     - rows ``offset_10mT``, ``offset_1mT`` at tt and ss_cold. Open: see R2.
+     - rows ``offset_10mT``, ``offset_1mT`` at tt and ss_cold: met (see R2). Sinks now 400 um^2.
+       Closed.
    * - B5
      - the comparators kick each other through the shared node
      - medium
@@ -152,14 +153,15 @@ Review of the first cut
      - an offset budget by device; larger mirror units; a comparator without lvt PMOS loads
      - rows ``offset_10mT``, ``offset_1mT`` at tt and ss_cold, 30 samples (``benches/offset.sp``);
        budget by device in ``doc/notes/offset-budget.md`` (``benches/offset_sens.py``). Design runs,
-       schematic: -1.04..1.13 mT at tt and -1.06..1.18 mT at ss_cold on the 10 mT range,
-       -0.28..0.29 mT at ss_cold on the 1 mT range. Fixed; CI's figures are in the README.
+       schematic: sign-off run of commit b4652f9, -1.04..1.13 mT at tt and -1.06..1.18 mT at
+       ss_cold on the 10 mT range, -0.28..0.29 mT at ss_cold on the 1 mT range. Fixed.
    * - R3
      - CI about 500 core-minutes: a 2-core machine needs about 4 hours
      - high
      - 200 core-minutes in all: the CPU a pass, over-range fields at tt only
      - CI's CPU, printed by ``.ci/run`` and recorded in the README; each conv field's CPU
-       (``cpu_*`` figures). Open.
+       (``cpu_*`` figures). Open: the conv benches took 396 core-minutes in the sign-off run of
+       commit b4652f9 (``doc/notes/conv-runs.md``).
    * - R4
      - the noise figure holds the amplifier and sensor only
      - medium
@@ -208,7 +210,7 @@ Review of the plan's revision
      - the offset budget was sized at tt; ss_cold adds 25 % and a 0.3 sigma mean
      - high
      - mean plus 3 sigma at most 12.5 % FS at ss_cold; larger mirror units
-     - rows ``offset_*`` at ss_cold. Open.
+     - rows ``offset_*`` at ss_cold: 1.18 mT (3 sigma about the mean, 11.8 % FS). Closed.
    * - V4
      - 66 conv runs at 241-295 s each miss 160 core-minutes
      - high

@@ -15,11 +15,12 @@ stops short of VDD/2 shows too.
 
 ## Results
 
-Run with `signoff sim benches/design.toml en_start --corner C` (schematic, the working tree at each
-run's start). The loop and the pedestal changed to RC-timed stages while these ran, so the table
-gives each run's start; the last column is the 14-stage inverter loop.
+Run with `signoff sim benches/design.toml en_start --corner C` (schematic). The last column is
+the netlist's own 14-stage inverter loop, with the first cut's transconductor and ramp mirrors.
+The first two columns ran with the RC-timed loop and pedestal of `tdc-span.md`, which were not
+adopted; they show the same behaviour at two corners.
 
-| figure | tt | ff_hot | tt, inverter loop |
+| figure | tt, RC-timed loop | ff_hot, RC-timed loop | tt, inverter loop |
 |---|---|---|---|
 | PULSE_N falls inside the window, frames 0 / 1 / 2 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
 | PULSE_N falls outside the windows (falls_out) | 0 | 0 | 0 |
@@ -32,7 +33,6 @@ gives each run's start; the last column is the 14-stage inverter loop.
 | first VALID (us) | 121.5 | 121.5 | 121.5 |
 | first code at zero field | 35 | 42 | 52 |
 | CPU time (minutes, one thread) | 13.5 | 14.1 | 9.1 |
-| run started (UTC) | 01:45 | 02:20 | 01:13 |
 
 Every counting window holds exactly one falling edge of PULSE_N, its own conversion pulse, which
 falls 27 ns after RAMP_RST is released, so no start-up glitch reaches the loop. Outside the

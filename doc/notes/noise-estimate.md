@@ -5,9 +5,11 @@ noise_1mT, at most 16 uT rms on the +-1 mT range) reads 60 uT at tt, 72 uT at ss
 ff_hot. Every part but the loop is small. The first cut's 0.39 uT held the amplifier and sensor
 alone, over 10 Hz to 10 kHz.
 
-Measured with `signoff sim signoff/oveflux.toml noise --corner C` (schematic, working tree of 01:57
-UTC with ip/gm.sp, ip/ramp.sp and ip/comp.sp modified; the runs of 01:33 gave the same figures;
-the loop stage is the first cut's, as a replica in the deck):
+Measured with `signoff sim signoff/oveflux.toml noise --corner C` (schematic, with the present
+transconductor, ramp mirrors and comparator but the ramp capacitors before their last resizing;
+the loop stage is the first cut's, as a replica in the deck). The sign-off run of commit b4652f9,
+with the final ramp capacitors, gave in_noise_uT = 62.1 / 74.8 / 54.0 uT at tt / ss_cold /
+ff_hot.
 
 | part, uT rms at the input | tt | ss_cold | ff_hot |
 |---|---|---|---|

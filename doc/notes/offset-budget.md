@@ -61,7 +61,7 @@ Against the plan's shares at ss_cold (3 sigma, % of full scale): mirrors 7.4 % (
 transconductor 4.4 % (6.5 %), comparators 8.9 % (6 %), amplifier 3.8 % (3 %), all 12.9 % plus
 a mean of 0.6 %. The 30-sample run, which the row judges, gives 11.2 % plus 0.6 %.
 
-All figures come from the schematic. The 30-sample runs are `signoff sim dev/NAME.toml offset
+All figures come from the schematic. The 30-sample runs are `signoff sim signoff/oveflux.toml offset
 --corner tt --samples 30` (and ss_cold), each about 5.3 minutes of CPU. At ff_hot the same run
 gives -1.05 .. 1.12 mT (10 mT range) and -0.25 .. 0.26 mT (1 mT range).
 
