@@ -66,7 +66,8 @@ at every field. No row of the configuration shows either yet.
 
 The CI run took 3232 s on 8 cores. The conv benches alone used about 396 core-minutes (their
 `cpu_min` figures), far over the 200 core-minutes that a 2-core CI machine can finish in 2
-hours. `.ci/run` now prints the machine's CPU time for the whole run. What was tried is in
+hours. A second whole `.ci/run` of commit be0a966 (the same circuits and benches) was also
+SIGNOFF OPEN, in 3573 s, and printed 465 core-minutes of CPU for the whole machine. What was tried is in
 `doc/notes/conv-runs.md`.
 
 ## Commands
