@@ -1,17 +1,9 @@
-* ovf_analog: every analog block of Oveflux, and the three VREF branches.
-*
-* Ports: VDD VSS INP INN VREF EN_A RANGE_A RAMP_RST TDC_EN CNT_CLR Q0 Q1 Q2 SIGN LOOP_ACT
-*   INP, INN : the sensor (CM 0.9 V, +-100 mV differential at full scale on the 10 mT range)
-*   VREF     : 0.8 V from the pin; 2 pF MIM decoupling here, then one RC branch for each
-*              comparator and one for the amplifier's CMFB: 20 kOhm
-*              res_high_po and 4 pF MIM each (tau 80 ns; one comparator's ~10 fC kick moves its
-*              own branch by 2.5 mV and the other's by a 1/(1+R_branch/R_pin) share of the pin's
-*              0.25 mV, which its 4 pF filters further)
-*   EN_A, RANGE_A, RAMP_RST, TDC_EN, CNT_CLR: from the controller (kit buffers)
-*   Q0-Q2, SIGN, LOOP_ACT: to the controller; CNT_CLK = Q2
+* Analog blocks and VREF branches
 .subckt ovf_analog VDD VSS INP INN VREF EN_A RANGE_A RAMP_RST TDC_EN CNT_CLR Q0 Q1 Q2 SIGN LOOP_ACT
 * VREF decoupling at the pin, 2 pF
 XCVR VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* one 20 kOhm / 4 pF branch a comparator and one for the CMFB: a comparator's kick of about
+* 10 fC moves its own branch 2.5 mV and reaches the others filtered
 XRVA VREF VRA VSS sky130_fd_pr__res_high_po_0p35 l=20
 XCVA VRA VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=45
 XRVB VREF VRB VSS sky130_fd_pr__res_high_po_0p35 l=20

@@ -1,18 +1,7 @@
-* ovf_bias: beta-multiplier reference with start-up and power-down, and the VREF/R current loop.
-*
-* Ports: VDD VSS EN VREF IB_AMP IB_CMPA IB_CMPB IB_CAS IR_GM IR_TDC RXF RXS
-*   IB_*  : 5 uA sourced into each block's NMOS diode (beta multiplier, PMOS mirror copies)
-*   IR_GM : 10 uA sourced into the transconductor's tail diode, = VREF/R_B: di/I becomes a ratio of
-*           res_high_po resistors (R_B against the transconductor's R_deg), finding B2
-*   IR_TDC: 5 uA of the same VREF/R law, for the loop's shrink pair if it is current-starved
-*   RXF, RXS: the VREF/R loop's forced node (follower source and R_B) and the OTA input that
-*           senses it; the level above joins them, and the loop-gain bench breaks the loop there
-*           (a gate: the break does not load the loop)
-* EN high runs; EN low pulls every PMOS gate line to VDD and every NMOS gate line to VSS (< 0.1 uA).
-* Sizes from build/tables (oveflux/tables.py): pfet_01v8_lvt L=2 gives about 0.5 uA/um at
-* gm/ID 8.5 (|VGS| 0.66 V at tt), so W=10 puts 5 uA at gm/ID 8.5; nfet_01v8_lvt L=2 gives
-* 1.2 uA/um at gm/ID 13.
+* Bias reference
 .subckt ovf_bias VDD VSS EN VREF IB_AMP IB_CMPA IB_CMPB IB_CAS IR_GM IR_TDC RXF RXS
+* Sizes from build/tables: pfet_01v8_lvt L=2 gives about 0.5 uA/um at gm/ID 8.5, so W=10 puts
+* 5 uA there; nfet_01v8_lvt L=2 gives 1.2 uA/um at gm/ID 13.
 
 * ---- enable: ENB = not EN (minimum inverter, it switches once per power-up)
 XEI1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

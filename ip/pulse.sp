@@ -1,27 +1,8 @@
-* ovf_pulse: the pulse former between the comparators and the loop, and the polarity arbiter.
-*
-* Ports: VDD VSS CA CB PULSE_N SIGN
-*   CA, CB  : comparator outputs; each rises when its ramp passes VREF and stays high until the
-*             ramps are reset
-*   PULSE_N : low from the first crossing until a pedestal delta after the second: the OR of the
-*             two (ORN falls at the first crossing) ended by their AND (ANDN falls at the second)
-*             delayed by delta. The zero-field pulse is delta wide, so a small field still enters
-*             the loop above its dead zone
-*   SIGN    : high when CA rose first (positive field): cross-coupled NAND arbiter G1/G2 with a
-*             metastability filter; it holds while both inputs stay high and is read at latch time
-*
-* Symmetry (A-first against B-first width, budget 10 ps): ORN is a NOR whose pull-up is two series
-* branches in opposite order (CA over CB, CB over CA), ANDN a NAND whose pull-down is likewise two
-* branches in opposite order, so whichever input switches first meets the same stack; CA and CB
-* carry identical loads (each: one NOR pull-down, two NOR pull-ups, one NAND pull-up, two NAND
-* pull-downs, one arbiter NAND input).
-* Pedestal: six delay stages of the loop's own type (ip/tdc_loop.sp: nfet 0.42/0.5, pfet_01v8_lvt
-* 1.0/0.5, 5.8 x 5.8 um MIM on each output but the last), so delta follows the loop's stage delay
-* and its dead zone over corners (benches/tdc_pulse.sp, benches/tdc.sp): 6.08 ns at tt against a
-* 4.48 ns dead zone (1.36x), 9.01/6.09 ss_cold, 4.39/3.45 ff_hot, 1.27-1.47x at sf/fs -40/85 C.
-* Less than the 2x of the plan: with this loop even 1.36x leaves twice full scale latching
-* (doc/notes/tdc-settling.md); the stage count here is the knob.
+* Pulse former and polarity arbiter
 .subckt ovf_pulse VDD VSS CA CB PULSE_N SIGN
+* Whichever comparator crosses first meets the same stack (two branches in opposite order in
+* the NOR pull-up and the NAND pull-down), and CA and CB carry identical loads, so the A-first and
+* B-first widths match.
 * ---- ORN = NOR(CA, CB), symmetric: nfet 0.42 each; pfet 1.26 in two series branches
 XONA ORN CA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XONB ORN CB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -39,6 +20,8 @@ XAN2A AX2 CA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * ---- OR = NOT ORN (inv_delay tt L=0.15 0.42/0.84: skew 1.3 ps)
 XORN ORP ORN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XORP ORP ORN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The pedestal uses the loop's own stage type, so it follows the loop's dead zone over corners
+* (1.27-1.47 times it at tt, ss, ff, sf, fs; benches/tdc_pulse.sp).
 * ---- pedestal: six loop-type stages from ANDN to ANDD (same polarity as ANDN)
 XD0N D1 ANDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD0P D1 ANDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,25 +1,4 @@
-* ovf_tdc_count: the first three stages of the pass counter, as three static T flip-flops with
-* asynchronous clear, in transistors (ripple: Q0 toggles on each falling edge of CK, Q1 on each
-* falling edge of Q0, Q2 on each falling edge of Q1; CNT_CLK = Q2 for the upper counter).
-*
-* Ports: VDD VSS CK CLR Q0 Q1 Q2
-*   CK  : CNT from the loop (rests high, one low pulse a pass)
-*   CLR : high clears Q0-Q2 to 0 (asynchronous; CK may be at rest or running)
-*
-* Each stage is a transmission-gate master-slave flip-flop triggered on the falling clock edge,
-* with D taken from the slave's feedback inverter (= NOT Q, two gate delays after the slave node,
-* so that the master has closed before D moves), a NAND and a NOR in place of the two storage
-* inverters for the clear, and an output inverter for Q: 24 transistors a stage, 74 with the
-* shared CLR inverter. All devices are L = 0.15 um (gmid_nfet_01v8_L0.15_tt: 422 uA/um); a
-* stage follows low pulses of 1 ns every 6 ns (twice the pass rate of the fastest loop, 12.4 ns at
-* ff_hot) and counts single low pulses of 180 ps at ss_cold, 130 ps at tt and ff_hot (half-swing
-* width at CK; benches/tdc_count.sp).
-*
-* Clear: MB = NAND(M, CLRB) -> 1 and SB = NOR(S, CLR) -> 0, so D = 1 and Q = 0. With the clock
-* low (slave open) S takes MB = 1 and the master's feedback holds M = 0; with the clock high
-* (master open) the slave's feedback writes S = D = 1 and M takes D = 1. Either way Q = 0 and
-* S = 1 when CLR falls, and the next falling clock edge makes Q = 1 (Q1 and Q2 are cleared with
-* their clocks, Q0 and Q1, low; Q0 with CNT at rest, high).
+* Pass counter, first three stages
 .subckt ovf_tdc_count VDD VSS CK CLR Q0 Q1 Q2
 * CLRB for the three stages' master NANDs (minimum inverter)
 XCLN CLRB CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,6 +8,8 @@ X1 VDD VSS Q0 CLR CLRB Q1 ovf_tdc_tff
 X2 VDD VSS Q1 CLR CLRB Q2 ovf_tdc_tff
 .ends ovf_tdc_count
 
+* Clear works whatever the clock level: MB = NAND(M, CLRB) goes high and SB = NOR(S, CLR) low,
+* so D = 1 and Q = 0, and the first falling clock edge after CLR makes Q = 1.
 * one T flip-flop, toggling on the falling edge of C
 .subckt ovf_tdc_tff VDD VSS C CLR CLRB Q
 * local clock inverter: CB = NOT C (nfet 0.42, pfet 0.84: inv_delay tt L=0.15 skew 1.3 ps)

@@ -1,42 +1,9 @@
-* ovf_tdc_loop: cyclic pulse-shrinking loop ("Magnetic-field-to-digital converter using PWM and TDC
-* techniques", Kuo, Chen and Liu, section 2.3 and Fig. 5), NAND-closed, 60 transistors.
-*
-* Ports: VDD VSS PULSE_N TDC_EN CNT LOOP_ACT
-*   PULSE_N  : active-low input pulse (rests high)
-*   TDC_EN   : low forces the rest state (N2 high, the whole loop follows within one loop delay)
-*   CNT      : N2 (the node after the enable NAND) buffered; rests high, one low pulse a pass
-*   LOOP_ACT : NOT FB; low at rest, a high level while the loop is latched (an input pulse so long
-*              that FB comes round low while PULSE_N is still low, or that the gap before its
-*              leading edge comes round is narrower than the dead zone and dies: N1 stays high,
-*              FB stays low; above 13.1 ns at tt); it also pulses high once a pass while a pulse
-*              circulates
-*
-* Loop (even number of inversions, 22 gates):
-*   half A: entry NAND (FB, PULSE_N) -> N1 -> enable NAND (N1, TDC_EN) -> N2 -> shrink driver DP
-*           (P-weak) -> HA -> XA -> A0 -> 7 delay stages -> A7
-*   half B: the same gates in the same order -> FB: two NANDs with their second input tied to VDD,
-*           a balanced driver DN with DP's gate area, XB, 7 delay stages
-*   The pulse is low at N2 and high at N2B: every gate of half B carries the opposite polarity of
-*   its twin in half A. A gate's width change (trailing-edge delay minus leading-edge delay)
-*   changes sign with the polarity, so every skew in the loop cancels between the halves at every
-*   corner (the delay stages' skew, the slow-to-fast edges at the NAND inputs, the NANDs' stacks),
-*   and the shrink per pass is DP's P-weakness against DN alone. A single-chain
-*   loop gave -57 to +113 ps a pass over sf/fs x -40/85 C with no designed shrink at all; this
-*   loop with DP made balanced gives -3.4 to -0.4 ps (doc/notes/tdc-shrink-sign.md).
-*   The shrink pair: DP's pull-down is 2.2-5.2x its pull-up over tt, ss, ff, sf and fs at -40 and
-*   85 C and 1.62-1.98 V (benches/tdc_drive.sp), so the high pulse at HA loses its slow leading
-*   edge; HA drives XA. Shrink per pass (benches/tdc.sp, count slope): 31.8 ps tt, 52.0 ss_cold,
-*   23.4 ff_hot, 28.7 sf 85 C, 30.6 sf -40 C, 38.2 fs 85 C, 34.0 fs -40 C.
-*   Delay stages: uniform nfet 0.42/0.5 + pfet_01v8_lvt 1.0/0.5 inverters, each output loaded by
-*   a 5.8 x 5.8 um MIM (67 fF), so that the edges ramp at a near-constant current and settle in
-*   fewer stage delays than a self-loaded long-channel chain (0.13 ps a stage pair at a pulse of
-*   4.6 stage delays, against 1.2 ps at 5.1 for L = 1.5: doc/notes/tdc-settling.md). 14 stages
-*   of about 1.2 ns: loop delay 17.3 ns tt, 25.7 ss_cold, 12.4 ff_hot.
-*   Known limit of this 60-transistor cut: dead zone 4.5 ns and latch threshold 13.1 ns at tt,
-*   so twice full scale plus the pedestal does not fit (doc/notes/tdc-settling.md).
-*
-* Transistors: NANDs 16, drivers and 2x inverters 8, delay stages 28, taps 8 = 60.
+* Cyclic pulse-shrinking loop
+* after "Magnetic-field-to-digital converter using PWM and TDC techniques" (Kuo, Chen and Liu),
+* section 2.3
 .subckt ovf_tdc_loop VDD VSS PULSE_N TDC_EN CNT LOOP_ACT
+* Half B repeats half A gate for gate with the opposite pulse polarity, so every skew common to
+* both halves cancels and the shrink per pass is DP's P-weakness alone (doc/notes/tdc-shrink-sign.md).
 * ---- half A --------------------------------------------------------------------------------
 * entry NAND: FB on the top of the stack. nfet 0.84/0.15 pair (two in series act as one 0.42),
 * pfet 0.84/0.15: a fast gate (tens of ps) so its own skew is small; its twin in half B cancels
