@@ -18,3 +18,9 @@ margin at every corner: larger delay devices (sigma falls with the square root o
 so does their flicker noise, which dominates the noise estimate in noise-estimate.md), fewer
 stages, or a larger designed shrink with a longer ramp time to keep about 200 counts. The fix
 needs a mismatch run of the loop as a project row, which comes with it.
+
+**Attempt 2 (tdc-span.md).** Transition-timed stages, whose two edges pass the same ramp and
+detector, cut a stage's random skew from about 15 ps to 2.2 ps. Over 8 mismatch samples of that
+loop at tt, dW stayed positive (12.2 to 49.1 ps, sigma 11.5 ps, nominal 30.8 ps); the fast gates
+kept from the committed loop (XA at the shrink node most of all) now dominate. It was not adopted
+because a pass costs about twelve times the CPU, so the committed loop still has the problem.

@@ -48,3 +48,57 @@ counts at full scale).
 - The shrink per pass was not set by the P-weak driver (35-38 ps for pfet widths of 3.0-4.2 um).
 - Mismatch changes the sign of the shrink, in this loop and in the first cut's
   (tdc-mismatch.md). That decides the next attempt more than the span does.
+
+# Attempt 2: transition-timed stages (not adopted)
+
+Attempt 2 attacked span and mismatch together. A plain inverter stage times its rising output
+with one device and its falling output with another, and the next stage's threshold meets the two
+edges on opposite slopes, so each stage adds its own random skew. Here both edges of a stage go
+through the same parts. This loop was measured at tt and then left out of `ip/`, because a pass
+costs about twelve times the CPU of the committed loop.
+
+## Design
+
+Each stage took complementary rails IN and INB and gave OUT and OUTB:
+
+- an XNOR of the rails with the stage's own outputs pulls X low while a transition is pending
+- X low connects VDD through a pfet and 44 um of res_high_po_0p35 to a 6 x 6 um MIM, and X high
+  resets it, so every edge starts its ramp from VSS
+- a trip detector (inverter, then NAND with TDC_EN, then inverter) gives T and TB
+- two clocked inverters write OUTB = NOT IN and OUT = NOT INB while T is high, held by a weak
+  cross-coupled keeper
+
+Both output rails switch together, so the rail that triggers the next stage always rises through
+a pfet stack gated by TB, whichever way the signal moved. TDC_EN low holds T high and makes the
+stages transparent, because without it the operating point settles in a half-switched state that
+the transient never leaves. Each half held four stages (30 transistors each) after the committed
+loop's NANDs, shrink pair and XA/XB, about 280 transistors in all.
+
+## Measured
+
+Design benches, schematic, tt, reltol 1e-5 unless noted.
+
+| figure | committed loop | attempt 2 |
+|---|---|---|
+| random skew a stage (sigma, 7 samples) | about 15 ps (from tdc-mismatch.md) | 2.2 ps |
+| stage delay | 1.2 ns | 2.8 ns |
+| loop delay | 17.3 ns | 24.4 ns |
+| shrink per pass dW | 31.8 ps | 29.7 / 30.8 / 33.7 / 34.0 ps at 4.1 / 9.1 / 14.1 / 17.1 ns |
+| dW over 8 mismatch samples (9 ns pulse) | -155 to +93 ps | 12.2 to 49.1 ps, sigma 11.5 ps |
+| longest pulse tried that counts | 13.0 ns (0.75 of the loop) | 17.1 ns (0.70 of the loop, not the limit) |
+| time points a pass (loop alone, reltol 1e-4) | 235 | 1007 |
+| CPU a pass (loop alone, reltol 1e-4) | about 0.27 s | about 3.2 s |
+
+The stages' own share of the mismatch is about 6 ps over eight stages; the rest comes from the
+fast gates kept from the committed loop, mainly XA, whose threshold meets the shrink node's slow
+rising edge. The shrink per pass grew by 13 % across the pulse range, with the cause not found.
+
+## Why it was not adopted
+
+A stage makes about eleven switching nodes for every edge (X, the ramp and its reset, three
+detector nodes, the latch rails), against one for an inverter stage, and the loop has four times
+the transistors. In the whole converter, where the other blocks already cost most of each time
+point, that would make a pass about three times dearer, and the conv benches already exceed the
+CI budget. The next attempt should keep the both-edges-through-one-ramp idea with four stages and
+fewer switching nodes a stage, a larger XA for the shrink node, and either a counting window that
+holds a 33 ns loop or a shorter full-scale pulse.
