@@ -26,10 +26,9 @@ CLK_PERIOD = 1e-6
 FRAME = 50 * CLK_PERIOD
 NBITS = 10
 # Counts follow the solver's tolerance a little, because the loop loses about 30 ps a pass out of
-# 17 ns. The choice and its count-error table (tt only so far) are in doc/notes/conv-runs.md. KLU gives the same
-# codes as the sparse solver at tt, ss_cold and ff_hot in 81-87 % of its CPU. Never relax the
+# 17 ns. The choice and its count-error table are in doc/notes/conv-runs.md. Never relax the
 # truncation tolerance (xtrtol, which d_cosim imposes): xtrtol=7 read 8 % low.
-SPICE_OPTIONS = "reltol=1e-4 klu"
+SPICE_OPTIONS = "reltol=1e-4 klu bypass=1"
 
 
 class ConvError(RuntimeError):

@@ -37,6 +37,22 @@ Codes are signed counts; CPU is each run's own user and system time.
 | reltol=3e-5 xtrtol=7 klu abstol=1e-10 vntol=1e-5 | tt | 123, 203 s | not run |
 | reltol=3e-5 xtrtol=7 klu method=gear | tt | 122, 248 s | not run |
 
+Three more options were tried on the +0.3 FS field at tt (circuits of commit 5c64626, one run at
+a time, so the CPU is lower than in the sign-off run where 24 runs share 8 cores):
+
+| options | +0.3 FS code | CPU |
+|---|---|---|
+| reltol=1e-4 klu | 98 | 253 s |
+| reltol=1e-4 klu bypass=1 | 98 | 206 s |
+| reltol=1e-4 klu bypass=1 method=gear | 96 | 270 s |
+| reltol=1e-4 klu bypass=1, largest step 10 ns (2 ns in the decks) | 97 | 181 s |
+
+Device bypass skips the evaluation of devices whose terminals have not moved, and it gave the
+same code in 81 % of the CPU, so the conv runs now use it. A larger step limit reads one count
+lower, because the ramps' crossings lose accuracy, and gear integration is both slower and lower;
+neither is used. Bypass saves less than the idle front end suggests. A likely reason, not
+measured, is the supply node, which every loop edge moves through the bench's 0.5 Ohm.
+
 KLU gave exactly the sparse solver's codes at all three corners in 81-87 % of its CPU, so the conv
 runs now use it. Relaxing the truncation tolerance that any XSPICE element imposes (`xtrtol`)
 is cheaper but reads low: 8 % at reltol 1e-4 and 2-3 % at 3e-5, more than the tolerance itself
