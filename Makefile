@@ -4,12 +4,24 @@
 #   make check   the tests and the sign-off, as CI runs them (what .ci/run calls)
 #   make tables  gm/ID and inverter-delay tables from ngspice sweeps (build/tables)
 #   make rtl     the controller's Icarus image for ngspice's d_cosim (build/rtl/ovf_ctrl.vvp)
+#   make layout  the drawn core's GDS from layout/core.py (build/gds/ovf_core.gds)
+#   make crossings  each block's shortest bench at the crossings (outside CI, doc/notes/crossings.md)
 PYTHON ?= python3
 CONFIG := signoff/oveflux.toml
+CORE_CONFIG := signoff/oveflux_core.toml
 
-.PHONY: all run check test signoff tables rtl clean
+.PHONY: all run check test signoff tables rtl layout crossings clean
 
-all: rtl
+all: rtl layout
+
+layout: build/gds/ovf_core.gds
+
+build/gds/ovf_core.gds: layout/core.py
+	$(PYTHON) layout/core.py
+
+# the committed picture; remake it after a layout change
+doc/core_layout.png: build/gds/ovf_core.gds layout/plot.py
+	$(PYTHON) layout/plot.py
 
 rtl:
 	$(MAKE) -C rtl
@@ -17,16 +29,30 @@ rtl:
 tables:
 	$(PYTHON) -m oveflux.tables --out build/tables
 
-run: rtl
+run: rtl layout
 	signoff sim $(CONFIG) conv10 --corner tt
 	signoff sim $(CONFIG) conv1 --corner tt
+
+# Each block's shortest bench once at the crossings beyond the sign-off corners (outside CI,
+# two ngspice runs at a time, about 50 CPU minutes); the table is doc/notes/crossings.md's.
+# A crossing that misses a row still gets its line in the table, so a failed sim does not stop
+# the loop: the table's script fails on any run it cannot read.
+crossings:
+	@for bench in $$($(PYTHON) benches/crossings.py --benches); do \
+	  echo "---- $$bench"; \
+	  signoff sim benches/crossings.toml $$bench --schematic -j 2 \
+	    --corner $$($(PYTHON) benches/crossings.py --corners $$bench) \
+	    || echo "---- $$bench: signoff sim exit $$?"; \
+	done
+	$(PYTHON) benches/crossings.py
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # The sign-off's last line is its verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN (exit 0)
 # means every miss is in signoff/pending, which is printed below.
-signoff: rtl
+signoff: rtl layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending (open items) ----"
 	@cat signoff/pending

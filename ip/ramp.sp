@@ -49,7 +49,4 @@ XCRB2 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
 XCRB3 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
 XCRB4 RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
 XSB RAMPB RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* estimated wire load of each ramp net (about 100 um of met2 to the comparator)
-CWA RAMPA VSS 10f
-CWB RAMPB VSS 10f
 .ends ovf_ramp

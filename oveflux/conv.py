@@ -98,7 +98,6 @@ def deck(field_fs, rng, header, netlist, root, vdd, t_stop, t_read, whole_frame,
     return f"""* Oveflux whole converter, field {field_fs:+g} FS on the +-{FULL_SCALE_MT[rng]:g} mT range
 .include {header}
 .include {netlist}
-.include {root}/ip/core.sp
 .include {root}/ip/analog.sp
 .include {root}/ip/ctrl_cosim.sp
 .include {root}/ip/top.sp
