@@ -92,13 +92,22 @@ def stack13(x, y, net):
 # ---- transistors
 CW = 0.29  # source/drain region: licon and its two spacings
 STRAP = 0.8  # strap pitch (met2 0.4 wide)
+PACK_PITCH = 0.6  # packed rows: met2 0.28 wide
+MARGIN_SD = 0.6  # packed rows: diffusion to the first strap below
+MARGIN_G = 0.7  # packed rows: diffusion to the first strap above
 
 
 def device_width(d):
     return d["nf"] * d["l"] + (d["nf"] + 1) * CW
 
 
-def mos(x, y, d, kind, sd_strap, gate_strap):
+def supply_up(d, net):
+    """A device whose gate is contacted below takes its supply (and the nets in its "up"
+    list) up to straps above the row, away from the signal straps below."""
+    return bool(d.get("gate_below")) and (net in ("VDD", "VSS") or net in d.get("up", ()))
+
+
+def mos(x, y, d, kind, sd_strap, gate_strap, ring_y=None):
     """One transistor of nf fingers with its diffusion's bottom-left corner at (x, y).
 
     Source/drain columns run down in met1 to their net's strap below the row, gates up in met1
@@ -121,6 +130,17 @@ def mos(x, y, d, kind, sd_strap, gate_strap):
         box("li", xr + 0.06, cuts[0] - 0.08, xr + 0.23, cuts[-1] + 0.25, net)
         for my in mcons:
             box("mcon", xr + 0.06, my, xr + 0.23, my + 0.17)
+        if net in d.get("to_ring", ()):
+            # straight down across the straps into the guard ring
+            box("met1", xc - 0.13, ring_y, xc + 0.13, mcons[-1] + 0.23, net)
+            continue
+        if supply_up(d, net):
+            ys = gate_strap[net] + 0.2
+            box("met1", xc - 0.13, mcons[0] - 0.06, xc + 0.13, ys + 0.16, net)
+            via(xc, ys, net)
+            used[net].append(xc)
+            used_g[net].append(xc)
+            continue
         ys = sd_strap[net] + 0.2
         box("met1", xc - 0.13, ys - 0.16, xc + 0.13, mcons[-1] + 0.23, net)
         via(xc, ys, net)
@@ -130,6 +150,24 @@ def mos(x, y, d, kind, sd_strap, gate_strap):
     # gates
     head = y + w
     gates = d["g"] if isinstance(d["g"], list) else [d["g"]] * nf
+    if d.get("gate_below"):
+        # a single gate contacted below, in the gap beside the device, and strapped with the
+        # source/drain nets: its net then needs no strap above the row
+        net = gates[0]
+        xg = x + CW
+        cx, cy = (x - 0.5 if d["gate_below"] == "left" else x + width + 0.5), y - 0.385
+        box("poly", xg, y - 0.55, xg + l, head + 0.13, net)
+        box("poly", min(cx - 0.165, xg), y - 0.55, max(cx + 0.165, xg + l), y - 0.22, net)
+        box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        box("mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        box("npc", cx - 0.185, cy - 0.185, cx + 0.185, cy + 0.185)
+        box("li", cx - 0.165, cy - 0.135, cx + 0.165, cy + 0.135, net)
+        ys = sd_strap[net] + 0.2
+        box("met1", cx - 0.13, ys - 0.16, cx + 0.13, cy + 0.145, net)
+        via(cx, ys, net)
+        used[net].append(cx)
+        used_sd[net].append(cx)
+        return
     for i in range(nf):
         xg = x + CW + i * (CW + l)
         net = gates[i]
@@ -150,8 +188,9 @@ def mos(x, y, d, kind, sd_strap, gate_strap):
         used_g[net].append(xc)
 
 
-def tap_column(x, y, w, kind, net, y_strap):
-    """A well or substrate tap 0.41 wide beside a device, tied down to its net's strap."""
+def tap_column(x, y, w, kind, net, y_strap, up=False):
+    """A well or substrate tap 0.41 wide beside a device, tied down (or up) to its net's
+    strap."""
     box("tap", x, y, x + 0.41, y + w)
     box("nsdm" if kind == "p" else "psdm", x - 0.125, y - 0.125, x + 0.535, y + w + 0.125)
     cuts = centred(y + 0.12, y + w - 0.12, 0.17, 0.34)
@@ -162,10 +201,13 @@ def tap_column(x, y, w, kind, net, y_strap):
     for my in mcons:
         box("mcon", x + 0.12, my, x + 0.29, my + 0.17)
     xc = x + 0.205
-    box("met1", xc - 0.13, y_strap + 0.04, xc + 0.13, mcons[-1] + 0.23, net)
+    if up:
+        box("met1", xc - 0.13, mcons[0] - 0.06, xc + 0.13, y_strap + 0.36, net)
+    else:
+        box("met1", xc - 0.13, y_strap + 0.04, xc + 0.13, mcons[-1] + 0.23, net)
     via(xc, y_strap + 0.2, net)
     used[net].append(xc)
-    used_sd[net].append(xc)
+    (used_g if up else used_sd)[net].append(xc)
 
 
 TAP_SPAN = 28.0  # latch-up: every diffusion within 15 um of a tap
@@ -187,27 +229,37 @@ def pack_levels(spans, first):
     return out
 
 
-def row(x0, y_floor, devs, kind, x_lo, x_hi, gap=1.0, levels=None, pack=None):
+def row(x0, y_floor, devs, kind, x_lo, x_hi, gap=1.0, levels=None, pack=None, flip=False):
     """Devices left to right from x0 above y_floor; x_lo..x_hi is the room between the taps.
 
     Source/drain straps lie below the diffusions, one level a net unless levels gives them
     (nets that share a level must not overlap), gate straps above. With pack (a list of nets
     to favour), each strap runs only between its own kind of via and its trunk, and nets whose
-    straps do not overlap share a level. Returns the straps {net: [y of strap bottom, ...]}
-    and the row's top y."""
+    straps do not overlap share a level. flip turns the row upside down (gate straps below).
+    Returns the straps {net: [y of strap bottom, ...]} and the row's top y."""
     sd_nets, g_nets = [], []
+    tap_net = "VDD" if kind == "p" else "VSS"
     for d in devs:
-        for n in d["cols"]:
+        below = [n for n in d["cols"] if not supply_up(d, n) and n not in d.get("to_ring", ())]
+        above = [n for n in d["cols"] if supply_up(d, n) and n not in d.get("to_ring", ())]
+        if d.get("gate_below"):
+            below.append(d["g"])
+        else:
+            above += d["g"] if isinstance(d["g"], list) else [d["g"]]
+        for n in below:
             if n not in sd_nets:
                 sd_nets.append(n)
-        for n in (d["g"] if isinstance(d["g"], list) else [d["g"]]):
+        for n in above:
             if n not in g_nets:
                 g_nets.append(n)
-    tap_net = "VDD" if kind == "p" else "VSS"
+    if pack is not None and tap_net not in g_nets:
+        g_nets.append(tap_net)
     w_tap = min(d["w"] for d in devs)
     wmax = max(d["w"] for d in devs)
 
     def place(y0, sd_strap, gate_strap):
+        # packed rows tie their taps up, with the supplies of the devices gated from below
+        tap_strap = gate_strap if pack is not None else sd_strap
         for u in (used, used_sd, used_g):
             u.clear()
         last_tap = x_lo - 0.6
@@ -217,13 +269,13 @@ def row(x0, y_floor, devs, kind, x_lo, x_hi, gap=1.0, levels=None, pack=None):
             if "at" in d:
                 x = d["at"] - wd / 2
             if x + wd - last_tap > TAP_SPAN:
-                tap_column(x, y0, w_tap, kind, tap_net, sd_strap[tap_net])
+                tap_column(x, y0, w_tap, kind, tap_net, tap_strap[tap_net], pack is not None)
                 last_tap = x + 0.2
                 x += 0.41 + gap
-            mos(x, y0, d, kind, sd_strap, gate_strap)
+            mos(x, y0, d, kind, sd_strap, gate_strap, y_floor - 0.4)
             x += wd + gap
         if x_hi + 0.6 - last_tap > TAP_SPAN:
-            tap_column(x, y0, w_tap, kind, tap_net, sd_strap[tap_net])
+            tap_column(x, y0, w_tap, kind, tap_net, tap_strap[tap_net], pack is not None)
 
     def span(xs, n):
         xs = xs + ([trunk_x[n]] if n in trunk_x else [])
@@ -238,9 +290,12 @@ def row(x0, y_floor, devs, kind, x_lo, x_hi, gap=1.0, levels=None, pack=None):
         levels = pack_levels({n: span(used_sd[n], n) for n in sd_nets}, pack)
         g_levels = pack_levels({n: span(used_g[n], n) for n in g_nets}, pack)
     levels = levels or {n: k for k, n in enumerate(sd_nets)}
-    y0 = y_floor + 1.0 + max(levels.values()) * STRAP
-    sd_strap = {n: y0 - 1.0 - levels[n] * STRAP for n in sd_nets}
-    gate_strap = {n: y0 + wmax + 1.0 + g_levels[n] * STRAP for n in g_nets}
+    # packed rows: thin straps at a tighter pitch, closer to the diffusion
+    pitch, m_sd, m_g = (STRAP, 1.0, 1.0) if pack is None else (PACK_PITCH, MARGIN_SD, MARGIN_G)
+    y0 = y_floor + m_sd + max(levels.values()) * pitch
+    sd_strap = {n: y0 - m_sd - levels[n] * pitch for n in sd_nets}
+    gate_strap = {n: y0 + wmax + m_g + g_levels[n] * pitch for n in g_nets}
+    mark = len(shapes)
     place(y0, sd_strap, gate_strap)
 
     # straps: from the net's first via to its last, and on to its trunk
@@ -248,11 +303,22 @@ def row(x0, y_floor, devs, kind, x_lo, x_hi, gap=1.0, levels=None, pack=None):
     for kind_of, strap_y in ((used_sd, sd_strap), (used_g, gate_strap)):
         for n, ys in strap_y.items():
             xs = used[n] if pack is None else kind_of[n]
-            box("met2", *span(xs, n)[:1], ys, span(xs, n)[1], ys + 0.4, n)
+            lo, hi = span(xs, n)
+            if pack is None:
+                box("met2", lo, ys, hi, ys + 0.4, n)
+            else:
+                # thin straps, just wide enough for their vias' landings
+                box("met2", lo + 0.1, ys + 0.06, hi - 0.1, ys + 0.34, n)
             straps[n].append(ys)
     for n in used:
         pins[n].extend(used[n])
-    return straps, max(gate_strap.values()) + 0.4
+    top = max(gate_strap.values()) + 0.4
+    if flip:
+        mirror = y_floor + top
+        shapes[mark:] = [(layer, x0_, snap(mirror - y1_), x1_, snap(mirror - y0_), net)
+                         for (layer, x0_, y0_, x1_, y1_, net) in shapes[mark:]]
+        straps = defaultdict(list, {n: [mirror - y - 0.4 for y in ys] for n, ys in straps.items()})
+    return straps, top
 
 
 def row_width(devs, gap=1.0, taps=0):
@@ -297,15 +363,20 @@ def ring_tie(x, y0, y1, net):
 
 
 # ---- trunks: one met3 line a net, with a via2 on each of its straps
-def trunk(net, x, straps, y_from=None, y_to=None):
+def trunk(net, x, straps, y_from=None, y_to=None, half=0.2):
     ys = [y + 0.2 for y in straps.get(net, [])]
     lo = min(ys + ([y_from] if y_from is not None else []))
     hi = max(ys + ([y_to] if y_to is not None else []))
     if hi - lo < 0.6:
         lo, hi = (lo + hi) / 2 - 0.3, (lo + hi) / 2 + 0.3
-    box("met3", x - 0.2, lo - 0.2, x + 0.2, hi + 0.2, net)
+    box("met3", x - half, lo - 0.2, x + half, hi + 0.2, net)
     for y in ys:
         via2(x, y, net)
+    # fill the notch between landings that nearly touch on a thin trunk
+    ys = sorted(set(ys))
+    for a, b in zip(ys, ys[1:]):
+        if half < 0.2 and b - a < 0.75:
+            box("met3", x - 0.2, a, x + 0.2, b, net)
 
 
 def merge(*strap_sets):
@@ -400,9 +471,10 @@ SLOW = ("X1", "X2", "YA", "O", "Y", "Z")  # the comparator's slow inner nets
 def comp(x0, y0, side):
     """One comparator (side A at x0..x0+COMP_W; side B is drawn mirrored about x = 0).
 
-    Rows from the bottom: bias sinks and input pair, the two load resistors, the preamplifier
-    cascodes with the OTA and the inverters' pull-downs, then in the n-well the PMOS right above
-    their NMOS partners. Returns the trunk x of each net, the straps and the comparator's top y."""
+    Rows from the bottom: bias sinks and input pair, the two load resistors, the cascodes with
+    the OTA pair and the inverters' pull-downs (upside down), then in the n-well the PMOS right
+    above their NMOS partners, so that the slow nets only cross the gap between the two rows.
+    Returns the trunk x of each net, the straps and the comparator's top y."""
     ports = {"INP": "RAMP" + side, "INM": "VR" + side, "OUT": "C" + side, "IB": "IB" + side,
              "VDD": "VDD", "VSS": "VSS"}
 
@@ -412,26 +484,45 @@ def comp(x0, y0, side):
     def d(w, l, nf, g, cols, vt="lvt"):
         return dev(w, l, nf, n(g), [n(c) for c in cols], vt)
 
-    # bias sinks, input pair next to the ramp
+    # bias sinks, input pair with its bleeds next to the ramp
     n1 = [d(1.6, 4, 1, "IB", ["PX", "VSS"]), d(4, 4, 2, "IB", ["VSS", "IB", "VSS"]),
           d(6.4, 4, 2, "IB", ["VSS", "T2", "VSS"]),
-          d(0.48, 4, 1, "IB", ["D2", "VSS"]), d(0.48, 4, 1, "IB", ["D1", "VSS"]),
           d(5.2, 4, 4, "IB", ["VSS", "TS", "VSS", "TS", "VSS"]),
-          d(6, 1, 2, "INM", ["D2", "TS", "D2"]), d(6, 1, 2, "INP", ["D1", "TS", "D1"])]
-    # VCN stack, inverter pull-downs, Y sink, OTA pair, cascodes over the resistors' X ends
-    n2 = [d(0.42, 1, 1, "VY", ["VSS", "VY"]), d(0.42, 1, 1, "VCN", ["VY", "VCN"]),
-          d(1, 0.15, 1, "Z", ["OUT", "VSS"], "std"), d(1, 0.15, 1, "Y", ["VSS", "Z"]),
-          d(0.96, 4, 1, "IB", ["VSS", "Y"]),
+          d(0.48, 4, 1, "IB", ["VSS", "D2"]), d(6, 1, 2, "INM", ["D2", "TS", "D2"]),
+          d(6, 1, 2, "INP", ["D1", "TS", "D1"]), d(0.48, 4, 1, "IB", ["D1", "VSS"])]
+    # against the signal: inverter pull-downs, Y sink, OTA pair, cascodes over the resistors'
+    # X ends, VCN stack; each slow net's pins sit side by side
+    n2 = [dict(d(1, 0.15, 1, "Z", ["OUT", "VSS"], "std"), gate_below="right"),
+          dict(d(1, 0.15, 1, "Y", ["Z", "VSS"]), gate_below="right"),
+          dict(d(0.96, 4, 1, "IB", ["Y", "VSS"]), to_ring=("VSS",)),
           d(1, 0.5, 1, "X2", ["O", "T2"]), d(1, 0.5, 1, "X1", ["T2", "YA"]),
-          d(2, 0.15, 1, "VCN", ["X1", "D1"]), d(2, 0.15, 1, "VCN", ["X2", "D2"])]
-    # PMOS: VCN mirror, inverter pull-ups, common source over the Y sink, OTA load over its pair
-    p1 = [d(1, 4, 1, "PX", ["PX", "VDD"]), d(1, 4, 1, "PX", ["VCN", "VDD"]),
-          d(2, 0.15, 1, "Z", ["OUT", "VDD"], "std"), d(0.42, 0.15, 1, "Y", ["VDD", "Z"], "std"),
-          d(1, 0.5, 1, "O", ["Y", "VDD"]), d(1, 0.5, 1, "YA", ["VDD", "O"]),
-          d(1, 0.5, 1, "YA", ["YA", "VDD"])]
+          dict(d(2, 0.15, 1, "VCN", ["X1", "D1"]), gate_below="right", up=(n("D1"), n("X1"))),
+          dict(d(2, 0.15, 1, "VCN", ["X2", "D2"]), gate_below="left", up=(n("D2"), n("X2"))),
+          dict(d(0.42, 1, 1, "VCN", ["VCN", "VY"]), gate_below="left"),
+          dict(d(0.42, 1, 1, "VY", ["VY", "VSS"]), gate_below="left", to_ring=("VSS",))]
+    # PMOS: VCN mirror, then each device right above its NMOS partner
+    p1 = [d(1, 4, 1, "PX", ["PX", "VDD"]),
+          dict(d(1, 4, 1, "PX", ["VCN", "VDD"]), gate_below="left", up=(n("VCN"),)),
+          dict(d(2, 0.15, 1, "Z", ["OUT", "VDD"], "std"), gate_below="right"),
+          dict(d(0.42, 0.15, 1, "Y", ["Z", "VDD"], "std"), gate_below="right"),
+          dict(d(1, 0.5, 1, "O", ["Y", "VDD"]), gate_below="right"),
+          dict(d(1, 0.5, 1, "YA", ["O", "VDD"]), gate_below="right"),
+          dict(d(1, 0.5, 1, "YA", ["YA", "VDD"]), gate_below="left")]
     x_lo, x_hi = x0 + 0.6, x0 + COMP_W - 0.6
-    r_x = x0 + 9.5
-    fixed = {"VSS": 1.0, "VDD": 3.0, "X1": 65.0, "X2": 66.0, "INP": COMP_W - 1.5}
+    x_n2 = x_hi - 1.0 - row_width(n2, taps=1)
+    left = [x_n2 + 1.41 + row_width(n2[:k]) + (1.0 if k else 0.0) for k in range(len(n2))]
+    # the OTA load right above its pair, the rest packed to its left
+    p1[6]["at"] = left[4] + device_width(p1[6]) / 2
+    p1[5]["at"] = left[3] + device_width(p1[5]) / 2
+    for k in (4, 3, 2):
+        p1[k]["at"] = p1[k + 1]["at"] - (device_width(p1[k + 1]) + device_width(p1[k])) / 2 - 1.0
+    x_p1 = p1[2]["at"] - device_width(p1[2]) / 2 - 1.0 - row_width(p1[:2], taps=1)
+
+    # X trunks on the cascodes' drain columns (each resistor's X end right under its trunk),
+    # the OTA tail's between the pair's tail columns, VCN's beside the VCN stack
+    fixed = {"VSS": 1.0, "VDD": 3.0, "X1": left[5] + CW / 2 - x0, "X2": left[6] + CW / 2 - x0,
+             "T2": left[4] - 0.5 - x0, "VCN": left[7] - 0.5 - x0, "OUT": left[0] - 0.4 - x0,
+             "INP": COMP_W - 1.5}
     slow = [n(k) for k in SLOW]
 
     def draw():
@@ -439,29 +530,26 @@ def comp(x0, y0, side):
         s1, top1 = row(x_hi - 1.0 - row_width(n1, taps=3), y0 + 1.0, n1, "n", x_lo, x_hi,
                        pack=[n("D1"), n("D2"), n("TS")])
 
-        # resistor loads, VDD on the left, X ends under the cascodes
-        y_r = (top1 + 1.5, top1 + 4.0)
-        res(r_x, y_r[0], 55.0, n("VDD"), n("X1"))
-        res(r_x, y_r[1], 55.0, n("VDD"), n("X2"))
+        # resistor loads, VDD on the left
+        y_r = (top1 + 1.0, top1 + 2.2)
         for (net, y) in (("X1", y_r[0]), ("X2", y_r[1])):
+            r_x = x0 + fixed[net] - 56.0
+            res(r_x, y, 55.0, n("VDD"), n(net))
             stack13(x0 + fixed[net], y, n(net))
             straps[n(net)].append(y - 0.2)
-        # the VDD ends reach the VDD trunk on met2
-        for y in y_r:
+            # the VDD end reaches the VDD trunk on met2
             via(r_x - 1.0, y, n("VDD"))
             box("met2", x0 + 2.8, y - 0.2, r_x - 0.8, y + 0.2, n("VDD"))
             straps[n("VDD")].append(y - 0.2)
 
-        s2, top2 = row(x_hi - 1.0 - row_width(n2, taps=1), y_r[1] + 1.5, n2, "n", x_lo, x_hi,
-                       pack=slow)
-        ring(x0, y0, x0 + COMP_W, top2 + 1.5, "p", "VSS")
-        ring_tie(x0 + 1.0, y0, top2 + 1.5, "VSS")
-        straps["VSS"].extend([y0 + 0.005, top2 + 1.5 - 0.405])
+        # upside down: the X gates face the resistors, the slow drains face the PMOS
+        s2, top2 = row(x_n2, y_r[1] + 0.6, n2, "n", x_lo, x_hi, pack=slow, flip=True)
+        ring(x0, y0, x0 + COMP_W, top2 + 0.6, "p", "VSS")
+        ring_tie(x0 + 1.0, y0, top2 + 0.6, "VSS")
+        straps["VSS"].extend([y0 + 0.005, top2 + 0.6 - 0.405])
 
-        # the OTA load and the common source sit right above the OTA pair and the Y sink
-        yp = top2 + 4.0
-        s3, top3 = row(x0 + 64.9 - row_width(p1, taps=1), yp + 1.5, p1, "p", x_lo, x_hi,
-                       pack=slow)
+        yp = top2 + 0.95
+        s3, top3 = row(x_p1, yp + 0.6, p1, "p", x_lo, x_hi, pack=slow)
         ring(x0, yp, x0 + COMP_W, top3 + 1.5, "n", "VDD")
         ring_tie(x0 + 3.0, yp, top3 + 1.5, "VDD")
         straps["VDD"].extend([yp + 0.005, top3 + 1.5 - 0.405])
@@ -476,12 +564,12 @@ def comp(x0, y0, side):
     draw()
     del shapes[mark:], labels[lmark:]
     taken = list(trunk_x.values())
-    nets = [k for k in ("IB", "TS", "T2", "D1", "D2", "PX", "Y", "VY", "VCN", "YA", "O", "Z",
-                        "OUT", "INM") if pins[n(k)]]
+    nets = [k for k in ("IB", "TS", "D1", "D2", "PX", "Y", "VY", "YA", "O", "Z", "INM")
+            if pins[n(k)]]
     for k in sorted(nets, key=lambda k: (k not in SLOW, -len(pins[n(k)]))):
         target = sum(pins[n(k)]) / len(pins[n(k)])
-        free = [x0 + 1.0 + 0.5 * i for i in range(int((COMP_W - 2.0) / 0.5) + 1)]
-        free = [x for x in free if all(abs(x - t) >= 1.0 for t in taken)]
+        free = [x0 + 1.0 + 0.05 * i for i in range(int((COMP_W - 2.0) / 0.05) + 1)]
+        free = [x for x in free if all(abs(x - t) >= 0.8 for t in taken)]
         x = min(free, key=lambda x: abs(x - target))
         trunk_x[n(k)] = x
         taken.append(x)
@@ -489,7 +577,7 @@ def comp(x0, y0, side):
     xs = {k: trunk_x[n(k)] for k in list(fixed) + nets}
     for k, x in xs.items():
         y_from = y0 if k in ("IB", "INM", "OUT") else None
-        trunk(n(k), x, allstraps, y_from=y_from)
+        trunk(n(k), x, allstraps, y_from=y_from, half=0.15)
     for k in ("IB", "INM", "OUT"):
         label("met3", xs[k], y0, n(k))
     trunk_x.clear()
