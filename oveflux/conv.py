@@ -26,9 +26,10 @@ CLK_PERIOD = 1e-6
 FRAME = 50 * CLK_PERIOD
 NBITS = 10
 # Counts follow the solver's tolerance a little, because the loop loses about 30 ps a pass out of
-# 17 ns. The choice and its count-error table are in doc/notes/conv-runs.md. Never relax the
+# 17 ns. The choice and its count-error table are in doc/notes/conv-runs.md: 1e-4 read up to
+# 4 counts low, 3e-5 up to 2, at 1.4 times the CPU. Never relax the
 # truncation tolerance (xtrtol, which d_cosim imposes): xtrtol=7 read 8 % low.
-SPICE_OPTIONS = "reltol=1e-4 klu bypass=1"
+SPICE_OPTIONS = "reltol=3e-5 klu bypass=1"
 
 
 class ConvError(RuntimeError):
