@@ -145,8 +145,10 @@ Review of the first cut
      - the loop spans 1.4 FS: pulses of 13.23 ns latch at tt; ff_hot FS sits on the loop's bend
      - high
      - the loop's delay tracks the ramp; +-2 FS counts at every corner
-     - Open (pending ``span_2fs``, attempt 1 of 3): an RC-timed loop missed 2 FS at tt and was not
-       adopted (``doc/notes/tdc-span.md``). The span row comes with the loop that meets it.
+     - Open (pending ``span_2fs``, attempts 1 and 2 of 3): an RC-timed loop missed 2 FS at tt; a
+       loop of transition-timed stages counted pulses to 0.70 of its delay at tt but costs about
+       twelve times the CPU a pass. Neither was adopted (``doc/notes/tdc-span.md``). The span row
+       comes with the loop that meets it.
    * - R2
      - offset four times the limit; the ramp mirror units explain it, not the comparators
      - high
@@ -181,8 +183,8 @@ Review of the first cut
      - netlists open with port and theory headers and cite the plan's review ids
      - low
      - a title line, label comments, sizing reasons beside devices; ports in ``doc/blocks.md``
-     - reading. Open in part: the amplifier, controller wrapper, top level, comparator and the
-       new benches open with a title; the other netlists keep port headers.
+     - reading: every netlist in ``ip/`` opens with its title; ports are in ``doc/blocks.md``.
+       Fixed.
 
 Review of the plan's revision
 -----------------------------
@@ -221,8 +223,10 @@ Review of the plan's revision
      - the conv runs count at reltol 1e-4 while the loop's figures come from 1e-5
      - medium
      - the conv tolerance chosen from the count error against 1e-5 at every corner
-     - the solver table in ``doc/notes/conv-runs.md`` (tt against 1e-5; KLU against the sparse
-       solver at every corner). Open: the table at every corner waits for the final loop.
+     - the count-error table in ``doc/notes/conv-runs.md``: +-0.3, +-0.5 and +-1 FS at tt, ss_cold
+       and ff_hot, 1e-4 and 3e-5 against 1e-5 (committed loop). 1e-4 read up to 4 counts low and
+       moved the calibrated error by 1.1 % FS at ff_hot; 3e-5 reads at most 2 low, so the conv runs
+       use it. Fixed for this loop; a new loop needs the table again.
 
 Found while fixing the first cut
 --------------------------------
@@ -242,9 +246,34 @@ Found while fixing the first cut
      - open: delay devices large enough, or a shrink large enough, that random skew cannot reverse
        it
      - loop alone, 10 samples at tt (design bench, ``doc/notes/tdc-mismatch.md``). Open (pending
-       ``loop_mismatch``).
+       ``loop_mismatch``): transition-timed stages (attempt 2 of the span) kept dW positive over 8
+       samples (12-49 ps, sigma 11.5 ps) and were not adopted for their CPU.
    * - M2
      - the offset bench at the default tolerance read device sensitivities up to 5 times wrong
      - medium
      - ``benches/offset.sp`` at reltol 1e-4, within 1 % of 1e-5
      - ``doc/notes/offset-bench-tolerance.md``. Fixed.
+   * - X1
+     - at ff, 1.62 V, 85 C with res and cap high the full-scale pulse (15.0 ns) latches the loop:
+       +-FS read +-511
+     - high
+     - open: the loop's delay and shrink must follow poly R times MIM C, as the ramp's pulse does
+     - conv10 at +-FS at that crossing, design run on the extracted core
+       (``doc/notes/crossings.md``). Open (pending ``crossing_ff_rc_high``).
+   * - X2
+     - at ss, 1.98 V, -40 C with res and cap low full scale counts only 131, so one count is
+       1.1 % FS
+     - medium
+     - as X1: a loop that tracks the ramp keeps the count near its tt value
+     - conv10 at +-FS at that crossing, design run (``doc/notes/crossings.md``). Open, no row: the
+       count window is specified at tt.
+   * - L1
+     - the first drawn comparator is 4.1 ns slow against 1.5 ns on the schematic (8-16 fF of
+       wiring on each slow inner net), and the converter on the extracted core reads 1.18 % FS
+       calibrated error at tt
+     - high
+     - a compact comparator layout with short inner nets
+     - delay probe of the core and conv10 at tt on the extracted core (``doc/notes/core-layout.md``):
+       the compact comparator is 2.01 ns against 1.49 ns, and the converter reads 0.60 % FS at tt
+       (design run, reltol 3e-5). Fixed; the rows ``cal_error_*`` cover it in CI.
+

@@ -18,7 +18,7 @@ passes (larger dW) or a smaller pedestal would shorten it, and both move the cou
 
 ## Solver options
 
-The conv runs count at `reltol=1e-4` with the KLU solver (`oveflux.conv.SPICE_OPTIONS`). The
+The conv runs count at `reltol=3e-5` with KLU and bypass (`oveflux.conv.SPICE_OPTIONS`, chosen below). The
 design runs below used conv10 on the first cut's circuit (the committed loop and comparator of
 commit 9f523bd), schematic, one ngspice thread a run, `benches/conv.py --fields ... --options`.
 Codes are signed counts; CPU is each run's own user and system time.

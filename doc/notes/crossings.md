@@ -205,3 +205,22 @@ ss_cold_rc_low (four fields) to confirm the two count cases above on the whole c
 `make crossings` took 50 CPU minutes, 26 minutes on two cores (signoff's own time included).
 The loop bench is most of it, 44-48 CPU minutes for eight crossings over two runs, 5-6 minutes
 each. The other benches take about 7 CPU minutes together, comp_ramp about 34 s a crossing.
+
+## Converter runs at the two passive crossings
+
+conv10 at plus and minus full scale on the whole converter with the drawn core extracted (the
+first cut of `layout/core.py`, commit db7dd22), reltol 1e-4 with KLU and bypass, design runs
+(`benches/conv.py --fields 1,-1`) at 07:42-07:55 UTC:
+
+| crossing | code at +FS, -FS | pulse into the loop | CPU a field |
+|---|---|---|---|
+| ff_hot_rc_high | +511, -511 (saturated) | 15.0 ns | 2 min |
+| ss_cold_rc_low | +131, -131 | 8.4 ns | 4 min |
+
+At ff_hot_rc_high full scale does not count at all: the pulse latches the loop, and the
+controller saturates the code. The estimate above put the latch at 1.23 FS. The extracted core
+lengthens the pulse (its comparators are slower and its ramp nodes carry more wiring than the
+schematic's estimate), which moves the latch below full scale. This case is listed in
+`signoff/pending` (`crossing_ff_rc_high`) until the loop tracks the ramp. ss_cold_rc_low counts
+131, exactly the estimate.
+
