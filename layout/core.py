@@ -373,10 +373,11 @@ def trunk(net, x, straps, y_from=None, y_to=None, half=0.2):
     for y in ys:
         via2(x, y, net)
     # fill the notch between landings that nearly touch on a thin trunk
-    ys = sorted(set(ys))
-    for a, b in zip(ys, ys[1:]):
-        if half < 0.2 and b - a < 0.75:
-            box("met3", x - 0.2, a, x + 0.2, b, net)
+    if half < 0.2:
+        ys = sorted(set(ys))
+        for a, b in zip(ys, ys[1:]):
+            if b - a < 0.75:
+                box("met3", x - 0.2, a, x + 0.2, b, net)
 
 
 def merge(*strap_sets):

@@ -23,8 +23,8 @@ The blocks are hand-written SPICE under `ip/` (one subcircuit a file, ports in
 `doc/blocks.md`). The core (ramp pair and both comparators) is drawn by one gdstk script,
 `layout/core.py` (`make layout`, picture in `doc/core_layout.png`), and every bench that uses it
 simulates its extracted netlist. The blocks are sized from the gm/ID and inverter-delay tables
-that `oveflux/tables.py` builds from ngspice sweeps (`make tables`). The controller is synthesisable SystemVerilog
-(`rtl/ovf_ctrl.sv`) that runs inside ngspice through d_cosim and Icarus, with a transistor-level
+that `oveflux/tables.py` builds from ngspice sweeps (`make tables`). The controller is
+synthesisable SystemVerilog (`rtl/ovf_ctrl.sv`) that runs inside ngspice through d_cosim and Icarus, with a transistor-level
 sky130_fd_sc_hd buffer at every crossing (`ip/ctrl_cosim.sp`).
 
 ## Results
