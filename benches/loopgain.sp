@@ -1,4 +1,5 @@
-* loopgain: phase margin of ovf_amp's differential and common-mode (CMFB) loops, gain 1 and 10.
+* Amplifier loop gain, differential and CMFB
+* Run time at tt: about 1 CPU second for both gains.
 *
 * Method: double injection (Middlebrook; Tian's two-run form) at the amplifier's outputs, where
 * both global loops pass: each output leaves the second stage through a series poly resistor RO

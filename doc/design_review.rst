@@ -5,7 +5,8 @@ Every finding of the design reviews, with its failing case, its severity, the fi
 for none) and the test or run that shows it. Severity is *high* where the converter would give a
 wrong code or miss a limit, *medium* where a figure loses its margin, and *low* where only a
 diagnostic or a document is wrong. Figures named "schematic" come from ``signoff sim`` or
-``signoff run`` on the schematic netlists. No layout exists yet, so nothing here is extracted.
+``signoff run`` on the schematic netlists, and "extracted core" means the drawn ramp pair and
+comparators simulated from their extracted netlist with every other block as a schematic.
 Runs named "design bench" are decks under ``benches/`` that are not rows of
 ``signoff/oveflux.toml``, recorded in the notes under ``doc/notes/``.
 
@@ -267,7 +268,7 @@ Found while fixing the first cut
      - as X1: a loop that tracks the ramp keeps the count near its tt value
      - conv10 at +-FS at that crossing, design run (``doc/notes/crossings.md``). Open, no row: the
        count window is specified at tt.
-   * - L1
+   * - D1
      - the first drawn comparator is 4.1 ns slow against 1.5 ns on the schematic (8-16 fF of
        wiring on each slow inner net), and the converter on the extracted core reads 1.18 % FS
        calibrated error at tt
@@ -276,4 +277,12 @@ Found while fixing the first cut
      - delay probe of the core and conv10 at tt on the extracted core (``doc/notes/core-layout.md``):
        the compact comparator is 2.01 ns against 1.49 ns, and the converter reads 0.60 % FS at tt
        (design run, reltol 3e-5). Fixed; the rows ``cal_error_*`` cover it in CI.
+   * - D2
+     - on the extracted core the full-scale pulse reaches the loop's curved top at ff_hot, and
+       ``cal_error_10mT`` reads 2.37 % FS there (sign-off run of dfc26ff)
+     - high
+     - degeneration 2 x 41.2 um instead of 2 x 38.7 um: di/I 0.097 at full scale, a pulse about
+       5 % shorter (``doc/notes/cal-error-ff.md``)
+     - conv10 and conv1 at ff_hot and tt, design runs on the extracted core: 1.40 and 1.55 % FS at
+       ff_hot, 0.38 at tt. The rows ``cal_error_*`` cover it in CI.
 

@@ -12,7 +12,7 @@ instance.
 |---|---|---|---|
 | bias | `ip/bias.sp` | `ovf_bias VDD VSS EN VREF IB_AMP IB_CMPA IB_CMPB IB_CAS IR_GM IR_TDC RXF RXS` | EN high runs; RXF and RXS are joined by the level above (the loop-gain bench breaks the VREF/R loop there); every IB_* / IR_* port *sources* current into an NMOS diode of the block it feeds: IB_* 5 uA from the beta multiplier, IR_GM 10 uA and IR_TDC 5 uA from the VREF/R loop (IR_TDC feeds the ramp's cascode bias; IB_CAS is spare) |
 | amp | `ip/amp.sp` | `ovf_amp VDD VSS INP INN OUTP OUTN VRC RANGE IB` | RANGE high = gain 10; VRC is the amplifier's own VREF branch (CMFB target); IB takes 5 uA into an NMOS diode; output CM about 1.0 V; OUTP-OUTN = +gain*(INP-INN) (the inverting feedback amplifier's outputs are named so) |
-| gm | `ip/gm.sp` | `ovf_gm VDD VSS INP INN DP DN IB` | sinks I+di from DP and I-di from DN (I = 10 uA), di/I = +0.1 at INP-INN = +100 mV; IB takes 10 uA into an NMOS diode |
+| gm | `ip/gm.sp` | `ovf_gm VDD VSS INP INN DP DN IB` | sinks I+di from DP and I-di from DN (I = 10 uA), di/I = +0.097 at INP-INN = +100 mV; IB takes 10 uA into an NMOS diode |
 | ramp | `ip/ramp.sp` | `ovf_ramp VDD VSS DP DN RAMPA RAMPB RST IBC` | DP, DN are the PMOS mirror diodes; RAMPA charges with k*(I+di); RST high holds both ramps at VSS; IBC takes 5 uA for the cascode bias |
 | comp | `ip/comp.sp` | `ovf_comp VDD VSS INP INM OUT IB` | OUT rises when INP passes INM; IB takes 5 uA into an NMOS diode |
 | core | `ip/core.sp` | `ovf_core VDD VSS DP DN RST VRA VRB IBC IBA IBB CA CB` | ramp and two comparators; VRA, VRB are each comparator's VREF branch |

@@ -88,3 +88,37 @@ code is more than 2 counts low and none of the calibration or test fields more t
 the size of one quantisation step (0.6 % FS at +0.3 FS). The conv runs therefore count at
 reltol 3e-5. Its CPU is about 1.4 times that of 1e-4 (431 s against 306 s at +FS, tt), and 1e-5
 costs about 3 times.
+
+## Where a conv run's time goes
+
+One conv10 field (+0.5 FS, code 133) at tt on the extracted core, circuits of commit 035368c,
+reltol 3e-5 with KLU and bypass, run with one other ngspice beside it: 311 s of CPU, 113,427
+time points of which 28,074 were rejected, and 3.3 Newton iterations a point. Device load took
+64 % of the time, factorisation 17 %, the solve 5 % and the truncation-error check 4 %. The
+accepted points fall into four phases.
+
+| phase | time | accepted points |
+|---|---|---|
+| operating point to the ramps' release | 0-2.5 us | 2,254 |
+| ramps, comparators and pulse former | 2.5-2.7 us | 5,237 |
+| loop counting, about 133 passes | 2.7-5.0 us | 68,936 (about 520 a pass) |
+| loop at rest until COUNT is read | 5.0-19.5 us | 8,926 |
+
+A sampling profile (`perf`, the same deck to 3.5 us) put 89 % of the time in ngspice's own code
+and 7 % in the maths library. The XSPICE code models took 0.07 % and Icarus 0.1 %, so the
+co-simulated controller and its bridges cost almost nothing. Two changes to the bench were
+measured and neither is worth making:
+
+| change (same deck) | CPU | code |
+|---|---|---|
+| none | 308 s | 133 |
+| supply resistance 1 mOhm instead of 0.5 Ohm | 302 s | 133 |
+| Q0 and Q1 held away from the controller's bridges (to 3.5 us) | 119 s against 120 s | not read |
+
+The time therefore goes into evaluating every transistor of the converter at every iteration
+while the loop counts, and the front end's devices are evaluated although they do not move:
+ngspice evaluates every device in the first iteration of a time point, and bypass can only skip
+the later ones. The ways left to cut the conv benches' CPU change the design or the bench's
+coverage: fewer loop passes a field (a smaller pedestal or a larger shrink per pass, both limited
+by the loop's dead zone and mismatch), fewer edges a pass (a loop of fewer stages), or fewer
+fields. The rest phase costs 8 % and would need a shorter counting window in the controller.
