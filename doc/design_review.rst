@@ -146,10 +146,12 @@ Review of the first cut
      - the loop spans 1.4 FS: pulses of 13.23 ns latch at tt; ff_hot FS sits on the loop's bend
      - high
      - the loop's delay tracks the ramp; +-2 FS counts at every corner
-     - Open (pending ``span_2fs``, attempts 1 and 2 of 3): an RC-timed loop missed 2 FS at tt; a
-       loop of transition-timed stages counted pulses to 0.70 of its delay at tt but costs about
-       twelve times the CPU a pass. Neither was adopted (``doc/notes/tdc-span.md``). The span row
-       comes with the loop that meets it.
+     - Open after three attempts (pending ``span_2fs``, ``doc/notes/tdc-span.md``, loop alone,
+       schematic): an RC-timed loop missed 2 FS at tt; a loop of transition-timed stages counted
+       pulses to 0.70 of its delay at tt at about twelve times the CPU a pass; three ramp stages a
+       half missed 2 FS by 2.0-2.6 ns at every corner at about seven times the CPU. None was
+       adopted. The full-scale pulse was shortened by 5 % for ff_hot (D2). The span row comes with
+       the loop that meets it.
    * - R2
      - offset four times the limit; the ramp mirror units explain it, not the comparators
      - high
@@ -247,8 +249,9 @@ Found while fixing the first cut
      - open: delay devices large enough, or a shrink large enough, that random skew cannot reverse
        it
      - loop alone, 10 samples at tt (design bench, ``doc/notes/tdc-mismatch.md``). Open (pending
-       ``loop_mismatch``): transition-timed stages (attempt 2 of the span) kept dW positive over 8
-       samples (12-49 ps, sigma 11.5 ps) and were not adopted for their CPU.
+       ``loop_mismatch``): the stages of the span's attempts 2 and 3 kept dW positive over 8
+       samples (12-49 ps, sigma 11.5 ps, and 22-58 ps, sigma 12.1 ps) and were not adopted for
+       their span and CPU.
    * - M2
      - the offset bench at the default tolerance read device sensitivities up to 5 times wrong
      - medium

@@ -107,8 +107,9 @@ holds a 33 ns loop or a shorter full-scale pulse.
 
 Attempt 3 kept attempt 2's rule that both edges of a stage pass the same reset ramp and cut the
 loop to three stages a half with fewer switching nodes. It was measured at the three corners and
-then left out of `ip/`. Its shrink per pass rises with the pulse width, its mismatch spread is as
-large as its shrink, and a pass costs about six times the CPU of the committed loop.
+then left out of `ip/`. Its mismatch spread is that of attempt 2, but its shrink per pass rises
+with the pulse width, it does not track the ramp, and a pass costs about seven times the CPU of
+the committed loop.
 
 ## Design
 
@@ -119,48 +120,50 @@ by three ramp stages (up, down, up). An up stage works as follows:
 - The CMOS XOR of the input and output rails is split around the ramp. Its pull-up drives the top
   of 58 um of res_high_po_0p35 (about 53 kOhm) into a 7 x 7 um MIM only while OUT differs from IN,
   and its pull-down clamps the MIM to VSS once they agree. There is no separate X node.
-- A NOR of the ramp and ENB gives TB, and an inverter gives T. ENB high holds TB low, so the stage
-  is transparent at the operating point.
+- A NOR of the ramp and ENB, then two inverters, give T and TB. ENB high makes the stage
+  transparent at the operating point.
 - Two clocked inverters write OUTB = NOT IN and OUT = NOT INB, held by a weak keeper (L = 1 um).
 
 A down stage is the mirror image (ramp from VDD, NAND with TDC_EN). Up stages are keyed by the
-falling input rail and drive their rising rail first, and down stages do the opposite, which is
-why the two kinds alternate. A stage is about 4.8 ns at tt. It has 26 transistors, and the loop
-has 196 transistors, 6 resistors and 6 MIMs (the committed loop has 60 and 15 MIMs, attempt 2
-about 280).
+falling input rail and down stages by the rising one, so the two kinds alternate. A stage is
+about 5 ns at tt. It has 28 transistors, and the loop has 208 transistors, 6 resistors and
+6 MIMs (the committed loop has 60 and 15 MIMs, attempt 2 about 280).
 
 ## Measured
 
 Loop alone, schematic, benches in `dev/loop3/` (`dev/loop3.toml`). The shrink per pass dW is
-taken over passes 2-6 of pulses set as fractions of the loop delay L (bench `sweep`, `sweep_ss`,
-`sweep_ff`, deck `loop_sweep.sp`, reltol 1e-5). The dead zone is the zero of the count line, from
-a pulse of 0.3 L counted to its end with the dW at the bottom of the range.
+taken over passes 2-6 of pulses set as fractions of the loop delay L (benches `sweep`,
+`sweep_ss` and `sweep_ff`, deck `loop_sweep.sp`, reltol 1e-5). The dead zone is the zero of the
+count line, from a pulse of 0.3 L counted to its end with the dW at the bottom of the range.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| loop delay L | 30.65 ns | 44.15 ns (1.44 of tt) | 22.84 ns (0.745) |
+| loop delay L | 30.05 ns | 42.35 ns (1.41 of tt) | 22.76 ns (0.757) |
 | ramp's full-scale ratio, for comparison | 1 | 1.23 | 0.78-0.85 |
-| dead zone | 7.6 ns | 11.5 ns (1.51) | 5.5 ns (0.73) |
-| dW at 0.3 L | 37.1 ps (9.34 ns) | 74.1 ps (13.42 ns) | 22.3 ps (6.98 ns) |
-| dW at 0.4 L | 41.6 | 64.2 | 26.0 |
-| dW at 0.5 L | 43.5 | 72.1 | 30.4 |
-| dW at 0.6 L | 45.2 | 77.6 | 35.6 |
-| dW at 0.7 L | 49.5 (21.59 ns) | 68.8 (31.09 ns) | 39.2 (16.11 ns) |
-| at 0.74 L | 29.6, past the top | pulse grows 107 ps a pass | 32.0, past the top |
+| dead zone | 7.4 ns | 11.0 ns (1.49) | 5.5 ns (0.74) |
+| dW at 0.25 L | 79.8 ps (7.63 ns) | pulse dies | 30.5 ps (5.81 ns) |
+| dW at 0.3 L | 35.9 ps (9.16 ns) | 74.3 ps (12.89 ns) | 21.0 ps (6.96 ns) |
+| dW at 0.35 L | 40.8 | 70.3 | 24.9 |
+| dW at 0.4 L | 40.9 | 65.3 | 26.3 |
+| dW at 0.5 L | 43.4 | 71.6 | 30.7 |
+| dW at 0.6 L | 45.5 | 77.9 | 35.0 |
+| dW at 0.66 L | 48.0 | 76.0 | 37.1 |
+| dW at 0.7 L | 50.2 (21.17 ns) | 67.5 (29.83 ns) | 40.3 (16.05 ns) |
+| at 0.74 L | 26.7, past the top | pulse grows 203 ps a pass | 33.8, past the top |
 | at 0.77 L | latches | latches | latches |
 
-At tt, dW stays within 5 % of its middle value only from about 0.35 to 0.5 L (10.9 to 15.5 ns).
-With the middle dW (43.5 ps at tt), the full-scale share is 154 x 43.5 ps = 6.7 ns at tt, 8.2 ns
-at ss_cold and 5.4 ns at ff_hot, and the pedestal of 1.4 dead zones is 10.6, 16.1 and 7.7 ns.
-Twice full scale then enters at 24.0, 32.5 and 18.5 ns, which is 1.4 to 2.4 ns above the top
-that still counts smoothly (0.7 L) at every corner. The shrink follows the transistors (the
-P-weakness of DP), not R x C, so the full-scale count would fall to about 114 at ss_cold and
-rise to about 178 at ff_hot. A conversion of 210 passes takes 9.3 us at ss_cold, inside the 15 us window.
+At tt, dW stays within 5 % of its middle value only from about 0.35 to 0.5 L (10.7 to 15.2 ns).
+With the dW at 0.5 L (43.4 ps at tt), the full-scale share is 154 x 43.4 ps = 6.7 ns at tt,
+8.2 ns at ss_cold and 5.4 ns at ff_hot, and the pedestal of 1.4 dead zones is 10.4, 15.4 and
+7.6 ns. Twice full scale then enters at 23.8, 31.9 and 18.3 ns, which is 2.0 to 2.6 ns above the
+top that still counts smoothly (0.7 L) at every corner. The shrink follows the transistors (the
+P-weakness of DP), not R x C, so the full-scale count would fall to about 115 at ss_cold and
+rise to about 174 at ff_hot. A conversion of 210 passes takes 8.9 us at ss_cold, inside the
+15 us window.
 
 Mismatch (bench `mc`, deck `loop_mc.sp`, tt, `--samples 8`, a 9 ns pulse, dW over passes 2-9,
-reltol 3e-5) gave 27.2, 57.2, 48.6, 23.6, 1.1, 95.4, 21.4 and 1.2 ps, a sigma of 31.6 ps against
-about 37 ps without mismatch. No sample changed sign, but two kept about 1 ps, and the spread is
-nearly three times that of attempt 2.
+reltol 3e-5) gave 46.6, 58.1, 23.2, 33.2, 21.8, 39.7, 35.9 and 30.4 ps, a sigma of 12.1 ps
+against about 36 ps without mismatch. No sample changed sign, and the smallest kept 21.8 ps.
 
 Cost in the harness of `benches/tdc.sp` (kit inverter on PULSE_N, kit buffers, the counter), a
 9 ns pulse for 400 ns, decks `loop_pass.sp`, `loop_pass_r4.sp` and, for the committed loop under
@@ -168,13 +171,29 @@ a renamed copy, `ref_pass.sp` and `ref_pass_r4.sp`:
 
 | figure | committed loop | attempt 3 |
 |---|---|---|
-| time points a pass, reltol 1e-4 | 159 | 432 |
-| time points a pass, reltol 3e-5 | 253 | 706 |
-| CPU a pass, reltol 1e-4 | 0.42 s | 2.41 s |
-| CPU a pass, reltol 3e-5 | 0.50 s | 3.34 s |
-| Newton iterations a time point, reltol 1e-4 | 3.95 | 5.18 |
+| time points a pass, reltol 1e-4 | 159 | 481 |
+| time points a pass, reltol 3e-5 | 253 | 768 |
+| CPU a pass, reltol 1e-4 | 0.42 s | 2.94 s |
+| CPU a pass, reltol 3e-5 | 0.50 s | 3.49 s |
+| Newton iterations a time point, reltol 1e-4 | 3.95 | 6.09 |
 
-The target of no more time points a pass than the committed loop is missed by a factor of 2.7.
+The target of no more time points a pass than the committed loop is missed by a factor of 3.
+
+One up stage driving a down stage and an up load from ideal complementary inputs (bench `gap`,
+deck `stage_gap.sp`, tt, reltol 1e-5, the samples under a renamed copy of the same stages)
+gives each stage's share. The keyed skew is the delay to
+the rail that keys the next stage on the trailing edge, less that on the leading edge.
+
+| figure (10 ns pulse) | up stage | down stage |
+|---|---|---|
+| delay | 4.86 ns | 5.17 ns |
+| keyed skew, nominal | 9.8 ps | 8.8 ps |
+| keyed skew, 8 mismatch samples | 2.1 to 12.8 ps (sigma 3.6 ps) | -1.7 to 14.8 ps (sigma 5.9 ps) |
+| keyed skew, 10 to 26 ns pulses | 9.8 to 9.3 ps | 8.8 to 6.4 ps |
+
+The loop's four up and two down stages add up to about 11 ps in quadrature, close to the loop's
+12.1 ps. A lone stage's skew changes by no more than 2.4 ps over the pulse range, so most of the
+loop's rise of dW with width comes from elsewhere in the loop, and that was not traced.
 
 ## Failures on the way
 
@@ -185,47 +204,29 @@ The target of no more time points a pass than the committed loop is missed by a 
   and 1.36 s a pass at reltol 1e-4), but at ss_cold the pulse grew by 2.44 ns every pass at every
   width, and at ff_hot it never circulated (LOOP_ACT high from the first pass). Writing both rails
   with clocked inverters over a weak keeper, and restoring the EN input, fixed both corners. The
-  two changes were made together, so which one fixed which corner is not known. They cost 30 %
-  more time points and 1.8 times the CPU.
-- dW rises with the pulse width in every version (1.0 ps a ns at tt, 1.9 ps a ns at ff_hot).
+  two changes were made together, so which one fixed which corner is not known.
+- With T and TB taken from the detector gate and one inverter, the loop's mismatch sigma was
+  31.6 ps (8 samples from 1.1 to 95.4 ps, two of them near zero) and a stage's keyed skew sigma
+  was 9.2 ps (up) and 17.1 ps (down). The write stacks were then driven by the detector's own
+  output, which moves only as fast as the ramp crosses its threshold, so their devices' offsets
+  became skew. A second inverter cut the stage figures to 3.6 and 5.9 ps and the loop's to
+  12.1 ps, for 12 transistors and 10 % more time points.
+- dW rises with the pulse width in every version (about 1 ps a ns at tt, 2 ps a ns at ff_hot).
   A 1 mOhm supply gave the same dW within the scatter of reltol 3e-5 (about 3 ps), and so did
   stages without the EN lines. A stronger keeper (nfet 0.42/0.15, pfet 0.84/0.15) gave 36.3, 40.3
   and 45.2 ps at 9.3, 13.9 and 18.4 ns, so the keeper is not the cause either. Reltol 1e-5
   against 3e-5 only changes the scatter. Attempt 2 showed the same rise (13 %).
-- With that stronger keeper the mismatch spread was 23.5 ps, and one of 8 samples changed sign
-  (-6.3 ps).
 
 ## Why it was not adopted
 
 - dW is not flat to 5 % over the range the converter needs at any corner, and twice full scale
   with its pedestal does not fit under the top of the loop.
-- dW follows the transistors (1.66 times tt at ss_cold, 0.70 at ff_hot), not the ramp's R x C,
-  so the full-scale count would move by -26 % and +16 % across the corners.
-- The mismatch spread is about as large as the nominal shrink, so the sign holding in 8 samples
-  proves little.
-- A pass costs 2.7 times the time points and about six times the CPU of the committed loop.
+- dW follows the transistors (1.65 times tt at ss_cold, 0.71 at ff_hot), not the ramp's R x C,
+  so the full-scale count would move by -25 % and +13 % across the corners.
+- A pass costs three times the time points and about seven times the CPU of the committed loop.
 
-## Where the spread comes from
-
-One up stage driving a down stage and an up load, with ideal complementary inputs (bench `gap`,
-deck `stage_gap.sp`, tt, reltol 1e-5), was used to split the loop's figures. The keyed skew is the
-delay to the rail that the next stage is keyed by on the trailing edge, less that on the leading
-edge.
-
-| figure (10 ns pulse) | up stage | down stage |
-|---|---|---|
-| delay | 4.99 ns | 5.19 ns |
-| keyed skew, nominal | 10.0 ps | 8.1 ps |
-| keyed skew, 8 mismatch samples | -12.4 to 19.4 ps (sigma 9.2 ps) | 0.4 to 55.5 ps (sigma 17.1 ps) |
-| keyed skew, 10 to 26 ns pulses | 9.1 to 10.0 ps | 8.1 to 5.7 ps |
-
-The loop's four up and two down stages add up to about 30 ps in quadrature, close to the loop's
-31.6 ps, so the stages themselves cause the spread, even though both edges share the ramp and the detector. The parts
-that differ between the two edges (the two pending branches, the two write stacks and the next
-stage's keyed devices) were not traced one by one. A lone stage's skew changes by no more than
-2.4 ps over the pulse range, so most of the loop's rise of dW with width comes from elsewhere in
-the loop, which is also untraced.
-
-A next attempt should trace the per-edge devices of a stage for mismatch before building a loop
-from it, and should take the shrink from R x C (for example a small resistor step between the
-two halves' ramps) rather than from DP's P-weakness, so that dW tracks the ramp.
+The mismatch is now as good as attempt 2's with fewer stages, so a next attempt can keep this
+stage. It should find the width dependence in the loop around the stages (entry NAND, DP, XA and
+the complement inverter against the pulse's gap), and should take the shrink from R x C (for
+example a small resistor step between the two halves' ramps) rather than from DP's P-weakness, so
+that dW tracks the ramp.
