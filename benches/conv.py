@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Whole-converter conversion bench (conv10, conv1)."""
-# CPU a corner in the sign-off run of commit b4652f9 (reltol 1e-4, KLU, 24 runs sharing 8 cores):
-# conv10 70 / 66 / 64 core-minutes at tt / ss_cold / ff_hot, conv1 69 / 64 / 63.
+# CPU a corner in the sign-off run of commit f5ac249 (reltol 3e-5, KLU, bypass, extracted core,
+# 24 runs sharing 8 cores): conv10 86 / 84 / 81 core-minutes at tt / ss_cold / ff_hot, conv1
+# 86 / 81 / 81. A field alone takes 2.5-9 CPU minutes at tt.
 import argparse
 import os
 import sys

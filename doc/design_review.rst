@@ -165,8 +165,9 @@ Review of the first cut
      - high
      - 200 core-minutes in all: the CPU a pass, over-range fields at tt only
      - CI's CPU, printed by ``.ci/run`` and recorded in the README; each conv field's CPU
-       (``cpu_*`` figures). Open: the conv benches took 396 core-minutes in the sign-off run of
-       commit b4652f9 (``doc/notes/conv-runs.md``).
+       (``cpu_*`` figures). Open: the sign-off run of commit f5ac249 took 522 core-minutes, 498 of
+       them in the conv benches; the profile shows the time in device evaluation while the loop
+       counts (``doc/notes/conv-runs.md``).
    * - R4
      - the noise figure holds the amplifier and sensor only
      - medium
@@ -220,8 +221,9 @@ Review of the plan's revision
      - 66 conv runs at 241-295 s each miss 160 core-minutes
      - high
      - over-range fields at tt only; the CPU a pass cut; the fewest stages
-     - CI's CPU. Open in part: over-range fields and the power frame at tt only, KLU
-       (``doc/notes/conv-runs.md``).
+     - CI's CPU. Open in part: over-range fields and the power frame at tt only, KLU and bypass;
+       reltol 3e-5 (V5) costs 1.4 times 1e-4, and no loop with fewer time points a pass was found
+       (``doc/notes/conv-runs.md``, ``doc/notes/tdc-span.md``).
    * - V5
      - the conv runs count at reltol 1e-4 while the loop's figures come from 1e-5
      - medium
@@ -286,6 +288,6 @@ Found while fixing the first cut
      - high
      - degeneration 2 x 41.2 um instead of 2 x 38.7 um: di/I 0.097 at full scale, a pulse about
        5 % shorter (``doc/notes/cal-error-ff.md``)
-     - conv10 and conv1 at ff_hot and tt, design runs on the extracted core: 1.40 and 1.55 % FS at
-       ff_hot, 0.38 at tt. The rows ``cal_error_*`` cover it in CI.
+     - rows ``cal_error_*`` on the extracted core, sign-off run of f5ac249: 1.40 (10 mT) and
+       1.55 % FS (1 mT) at ff_hot, 0.38 and 0.66 at tt. Fixed.
 

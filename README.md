@@ -21,40 +21,51 @@ for each sign here.
 
 The blocks are hand-written SPICE under `ip/` (one subcircuit a file, ports in
 `doc/blocks.md`). The core (ramp pair and both comparators) is drawn by one gdstk script,
-`layout/core.py` (`make layout`, picture in `doc/core_layout.png`), and every bench that uses it
-simulates its extracted netlist. The blocks are sized from the gm/ID and inverter-delay tables
+`layout/core.py` (`make layout`, picture in `doc/core_layout.png`), and the conv benches simulate
+its extracted netlist (the offset rows stay on the schematic, as the specification asks). The blocks are sized from the gm/ID and inverter-delay tables
 that `oveflux/tables.py` builds from ngspice sweeps (`make tables`). The controller is
 synthesisable SystemVerilog (`rtl/ovf_ctrl.sv`) that runs inside ngspice through d_cosim and Icarus, with a transistor-level
 sky130_fd_sc_hd buffer at every crossing (`ip/ctrl_cosim.sp`).
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one whole
-`signoff run signoff/oveflux.toml` of commit b4652f9 in a clean clone (`.ci/run` with an empty
-HOME, 3232 s on 8 cores). The conv runs count at reltol 1e-4 with the KLU solver. Codes are
-signed counts. The verdict was SIGNOFF OPEN. Every binding and project row that was measured was
-met, the stretch noise row missed, and what is missing is in `signoff/pending`.
+The figures below come from one whole `.ci/run` of commit f5ac249 in a clean clone with an empty
+HOME (4050 s on 8 cores, 522 core-minutes of CPU for the whole machine). Its verdicts were
+SIGNOFF PASS for the drawn core (`signoff/oveflux_core.toml`: Magic and KLayout DRC, LVS,
+extraction, `core_offset`, the planted layout fault caught) and SIGNOFF OPEN for the converter.
+The conv benches simulate the core (ramp pair and both comparators) from its extracted netlist
+and every other block from its schematic, so the conv rows stand on the extracted core. The other
+rows are on the schematic. The last column gives conv10 and conv1 at tt with the core's
+schematic instead, from `signoff sim` design runs of the same circuits (the main configuration
+with the core's `layout` key removed). The conv runs count at reltol 3e-5 with the KLU solver, and codes are signed counts.
+Every binding and project row that was measured was met, the stretch noise row missed, and what
+is missing is in `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| full_scale_10mT_typ (conv10.fs_code) | 180-220 | 211, 211 | judged at tt only | judged at tt only |
-| full_scale_1mT_typ (conv1.fs_code) | 180-220 | 204, 204 | judged at tt only | judged at tt only |
-| function_10mT / function_1mT | 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| span_10mT / span_1mT | <= 255 | 211 / 204 | 177 / 167 | 211 / 207 |
-| cal_error_10mT_typ | <= 1 % FS | 0.31 | | |
-| cal_error_10mT / cal_error_1mT | <= 2 % FS | 0.31 / 0.77 | 0.41 / 0.36 | 1.46 / 1.16 |
-| offset_10mT (mean +- 3 sigma, 30 samples) | +-1.5 mT | -1.04 .. 1.13 | -1.06 .. 1.18 | not judged |
-| offset_1mT | +-0.6 mT | -0.26 .. 0.27 | -0.28 .. 0.29 | not judged |
-| pm_diff_gain1 / gain10 | >= 55 deg | 77.4 / 85.2 | 81.3 / 86.0 | 75.4 / 85.2 |
-| pm_cmfb_gain1 / gain10 | >= 55 deg | 77.5 / 76.1 | 82.2 / 81.4 | 73.2 / 70.9 |
-| ref_startup at 1.62 / 1.98 V | <= 10 us | 1.14 / 1.00 | 1.44 / 1.24 | 0.96 / 0.88 |
-| power (whole frame at +10 mT) | <= 0.8 mW | 0.469 | | |
-| model_agree_10mT / _1mT | <= 1 % FS | pending: the model is not built | | |
-| noise_1mT (stretch, .noise estimate of the whole chain) | <= 16 uT | 62.1 | 74.8 | 54.0 |
-| drift (stretch) | <= 10 % | not built | | |
-| pm_bias_loop (project row) | >= 55 deg | 71.9 | 73.3 | 70.6 |
-| overrange_1mT (project row, +-5 mT) | 511 | 511, 511 | | |
-| logic_*, flow_* | | pending: not built | | |
+| row | limit | tt | ss_cold | ff_hot | schematic core, tt |
+|---|---|---|---|---|---|
+| full_scale_10mT_typ (conv10.fs_code) | 180-220 | 207, 207 | judged at tt only | judged at tt only | 202, 202 |
+| full_scale_1mT_typ (conv1.fs_code) | 180-220 | 201, 201 | judged at tt only | judged at tt only | 196, 196 |
+| function_10mT / function_1mT | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| span_10mT / span_1mT | <= 255 | 207 / 201 | 172 / 162 | 207 / 203 | 202 / 196 |
+| cal_error_10mT_typ | <= 1 % FS | 0.38 | | | 0.39 |
+| cal_error_10mT / cal_error_1mT | <= 2 % FS | 0.38 / 0.66 | 0.86 / 0.47 | 1.40 / 1.55 | 0.39 / 0.34 |
+| offset_10mT (mean +- 3 sigma, 30 samples, schematic) | +-1.5 mT | -1.19 .. 1.07 | -1.30 .. 1.18 | not judged | |
+| offset_1mT (schematic) | +-0.6 mT | -0.28 .. 0.26 | -0.30 .. 0.29 | not judged | |
+| pm_diff_gain1 / gain10 (schematic) | >= 55 deg | 77.4 / 85.2 | 81.3 / 86.0 | 75.4 / 85.2 | |
+| pm_cmfb_gain1 / gain10 (schematic) | >= 55 deg | 77.5 / 76.1 | 82.2 / 81.4 | 73.2 / 70.9 | |
+| ref_startup at 1.62 / 1.98 V (schematic) | <= 10 us | 1.14 / 1.00 | 1.44 / 1.24 | 0.96 / 0.88 | |
+| power (whole frame at +10 mT) | <= 0.8 mW | 0.473 | | | |
+| model_agree_10mT / _1mT | <= 1 % FS | pending: the model is not built | | | |
+| noise_1mT (stretch, .noise estimate of the whole chain, schematic) | <= 16 uT | 61.9 | 75.2 | 53.3 | |
+| drift (stretch) | <= 10 % | not built | | | |
+| pm_bias_loop (project row, schematic) | >= 55 deg | 71.9 | 73.3 | 70.6 | |
+| overrange_1mT (project row, +-5 mT) | 511 | 511, 511 | | | |
+| logic_*, flow_* | | pending: not built | | | |
+
+The drawn comparators are slower than the schematic's (2.0 ns against 1.5 ns at tt), and their
+delay difference between the fast and the slow ramp lengthens the pulse, so the extracted core
+reads about 5 counts more at full scale. The transconductor's degeneration was lengthened to keep
+the full-scale pulse off the loop's curved top at ff_hot (`doc/notes/cal-error-ff.md`).
 
 The noise estimate misses its stretch limit: the loop's delay stages carry about 90 %
 of it as flicker noise (`doc/notes/noise-estimate.md`). The planted fault `bias_no_startup` (the
@@ -62,15 +73,17 @@ start-up injector left out) was caught by ref_startup in the same run.
 
 Two faults of the loop are open, each a key in `signoff/pending`. Fields above about 1.4 full
 scale latch the loop, so they read as saturated (511) instead of counting
-(`doc/notes/tdc-settling.md`, `doc/notes/tdc-span.md`). With the kit's mismatch the loop's shrink per
-pass changes sign in most samples (`doc/notes/tdc-mismatch.md`), so a die can read saturation
-at every field. No row of the configuration shows either yet.
+(`doc/notes/tdc-settling.md`). Three loops whose stages follow poly R times MIM C were built and
+measured alone, and none holds twice full scale at a CPU the conv benches can afford
+(`doc/notes/tdc-span.md`). With the kit's mismatch the committed loop's shrink per pass changes
+sign in most samples (`doc/notes/tdc-mismatch.md`), so a die can read saturation at every field.
+No row of the configuration shows either yet.
 
-The CI run took 3232 s on 8 cores. The conv benches alone used about 396 core-minutes (their
-`cpu_min` figures), far over the 200 core-minutes that a 2-core CI machine can finish in 2
-hours. A second whole `.ci/run` of commit be0a966 (the same circuits and benches) was also
-SIGNOFF OPEN, in 3573 s, and printed 465 core-minutes of CPU for the whole machine. What was tried is in
-`doc/notes/conv-runs.md`.
+The CI run took 4050 s on 8 cores and 522 core-minutes. The conv benches alone used 498 of them
+(their `cpu_min` figures, 81-86 core-minutes a bench and corner with 24 runs sharing the
+machine), more than twice the 200 core-minutes that a 2-core CI machine can finish in 2 hours.
+Nearly all of that time is spent evaluating every transistor of the converter at every time
+point while the loop counts. The profile and what was tried are in `doc/notes/conv-runs.md`.
 
 ## Commands
 

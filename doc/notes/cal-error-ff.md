@@ -44,11 +44,14 @@ Design runs of conv10 and conv1 on the extracted core (positive fields, reltol 3
 | conv1 ff_hot | 88 | 119 | 159 | 203 | 1.55 |
 | conv10 tt | 97 | 128 | 167 | 207 | 0.38 |
 
-The error is computed from the positive codes mirrored to the negative side, so the sign-off
-run (both signs) is the figure that counts. Full scale at tt moves from 217 to 207 counts, still
-inside 180 to 220, and the count at ss_cold falls by about as much (the crossing with res and cap
-low counted 131 at full scale before this change, so it now counts about 125). Offsets that
-arise after the transconductor grow by 5 % when referred to the field.
+The error is computed from the positive codes mirrored to the negative side. The sign-off run
+of commit f5ac249 (both signs) gave the same positive codes and read 1.40 % FS (10 mT) and
+1.55 % FS (1 mT) at ff_hot, 0.38 and 0.66 at tt, and 0.86 and 0.47 at ss_cold.
+
+Full scale at tt moves from 217 to 207 counts, still inside 180 to 220, and at ss_cold from 178
+to 172. The crossing with res and cap low counted 131 at full scale before this change, so it now
+counts about 125 (an estimate, not run). Offsets that arise after the transconductor grow by 5 %
+when referred to the field.
 
 The lasting fix is the loop whose delay follows the ramp (doc/notes/tdc-span.md), which would
 keep the full-scale pulse at the same place in the loop at every corner.
