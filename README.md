@@ -19,27 +19,28 @@ for each sign here.
  ovf_bias: beta multiplier + start-up + EN; VREF/R loop -> transconductor tail, ramp cascode bias
 ```
 
-The blocks are hand-written SPICE under `ip/` (one subcircuit a file, ports in
-`doc/blocks.md`). The core (ramp pair and both comparators) is drawn by one gdstk script,
-`layout/core.py` (`make layout`, picture in `doc/core_layout.png`), and the conv benches simulate
-its extracted netlist (the offset rows stay on the schematic, as the specification asks). The blocks are sized from the gm/ID and inverter-delay tables
-that `oveflux/tables.py` builds from ngspice sweeps (`make tables`). The controller is
-synthesisable SystemVerilog (`rtl/ovf_ctrl.sv`) that runs inside ngspice through d_cosim and Icarus, with a transistor-level
-sky130_fd_sc_hd buffer at every crossing (`ip/ctrl_cosim.sp`).
+The blocks are hand-written SPICE under `ip/` (one subcircuit a file, ports in `doc/blocks.md`). The
+core (ramp pair and both comparators) is drawn by one gdstk script, `layout/core.py` (`make layout`,
+picture in `doc/core_layout.png`), and the conv benches simulate its extracted netlist (the offset
+rows stay on the schematic, as the specification asks). The blocks are sized from the gm/ID and
+inverter-delay tables that `oveflux/tables.py` builds from ngspice sweeps (`make tables`). The
+controller is synthesisable SystemVerilog (`rtl/ovf_ctrl.sv`) that runs inside ngspice through
+d_cosim and Icarus, with a transistor-level sky130_fd_sc_hd buffer at every crossing
+(`ip/ctrl_cosim.sp`).
 
 ## Results
 
 The figures below come from one whole `.ci/run` of commit f5ac249 in a clean clone with an empty
-HOME (4050 s on 8 cores, 522 core-minutes of CPU for the whole machine). Its verdicts were
-SIGNOFF PASS for the drawn core (`signoff/oveflux_core.toml`: Magic and KLayout DRC, LVS,
-extraction, `core_offset`, the planted layout fault caught) and SIGNOFF OPEN for the converter.
-The conv benches simulate the core (ramp pair and both comparators) from its extracted netlist
-and every other block from its schematic, so the conv rows stand on the extracted core. The other
-rows are on the schematic. The last column gives conv10 and conv1 at tt with the core's
-schematic instead, from `signoff sim` design runs of the same circuits (the main configuration
-with the core's `layout` key removed). The conv runs count at reltol 3e-5 with the KLU solver, and codes are signed counts.
-Every binding and project row that was measured was met, the stretch noise row missed, and what
-is missing is in `signoff/pending`.
+HOME (4050 s on 8 cores, 522 core-minutes of CPU for the whole machine). Its verdicts were SIGNOFF
+PASS for the drawn core (`signoff/oveflux_core.toml`: Magic and KLayout DRC, LVS, extraction,
+`core_offset`, the planted layout fault caught) and SIGNOFF OPEN for the converter. The conv benches
+simulate the core (ramp pair and both comparators) from its extracted netlist and every other block
+from its schematic, so the conv rows stand on the extracted core. The other rows are on the
+schematic. The last column gives conv10 and conv1 at tt with the core's schematic instead, from
+`signoff sim` design runs of the same circuits (the main configuration with the core's `layout` key
+removed). The conv runs count at reltol 3e-5 with the KLU solver, and codes are signed counts. Every
+binding and project row that was measured was met, the stretch noise row missed, and what is missing
+is in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | schematic core, tt |
 |---|---|---|---|---|---|
