@@ -264,15 +264,16 @@ Found while fixing the first cut
        +-FS read +-511
      - high
      - open: the loop's delay and shrink must follow poly R times MIM C, as the ramp's pulse does
-     - conv10 at +-FS at that crossing, design run on the extracted core
-       (``doc/notes/crossings.md``). Open (pending ``crossing_ff_rc_high``).
+     - conv10 at +-FS at that crossing, design runs on the extracted core
+       (``doc/notes/crossings.md``). Open (pending ``crossing_ff_rc_high``): with the longer
+       degeneration (D2) the pulse is 14.65 ns and +-FS read +-353, off the count line.
    * - X2
      - at ss, 1.98 V, -40 C with res and cap low full scale counts only 131, so one count is
        1.1 % FS
      - medium
      - as X1: a loop that tracks the ramp keeps the count near its tt value
-     - conv10 at +-FS at that crossing, design run (``doc/notes/crossings.md``). Open, no row: the
-       count window is specified at tt.
+     - conv10 at +-FS at that crossing, design runs (``doc/notes/crossings.md``): 126 with the
+       longer degeneration (D2). Open, no row: the count window is specified at tt.
    * - D1
      - the first drawn comparator is 4.1 ns slow against 1.5 ns on the schematic (8-16 fF of
        wiring on each slow inner net), and the converter on the extracted core reads 1.18 % FS
