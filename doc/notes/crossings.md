@@ -224,7 +224,6 @@ schematic's estimate), which moves the latch below full scale. This case is list
 `signoff/pending` (`crossing_ff_rc_high`) until the loop tracks the ramp. ss_cold_rc_low counts
 131, exactly the estimate.
 
-
 After the transconductor's degeneration grew from 2 x 38.7 to 2 x 41.2 um (commit 2f8c332,
 `doc/notes/cal-error-ff.md`), the same two crossings were run again with the circuits of commit 87af5fd (extracted core, reltol
 3e-5 with KLU and bypass, design runs at 18:10-18:30 UTC):
