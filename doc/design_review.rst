@@ -158,8 +158,9 @@ Review of the first cut
      - an offset budget by device; larger mirror units; a comparator without lvt PMOS loads
      - rows ``offset_10mT``, ``offset_1mT`` at tt and ss_cold, 30 samples (``benches/offset.sp``);
        budget by device in ``doc/notes/offset-budget.md`` (``benches/offset_sens.py``). Design runs,
-       schematic: sign-off run of commit b4652f9, -1.04..1.13 mT at tt and -1.06..1.18 mT at
-       ss_cold on the 10 mT range, -0.28..0.29 mT at ss_cold on the 1 mT range. Fixed.
+       schematic: sign-off run of commit f5ac249 (with the longer degeneration of D2),
+       -1.19..1.07 mT at tt and -1.30..1.18 mT at ss_cold on the 10 mT range, -0.30..0.29 mT at
+       ss_cold on the 1 mT range. Fixed.
    * - R3
      - CI about 500 core-minutes: a 2-core machine needs about 4 hours
      - high
