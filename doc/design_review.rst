@@ -175,8 +175,9 @@ Review of the first cut
      - an estimate of the whole chain from .noise, each part printed
      - stretch row ``noise_1mT`` (``benches/noise.sp``, every part printed,
        ``doc/notes/noise-estimate.md``): 61.9 / 75.2 / 53.3 uT at tt / ss_cold / ff_hot in the
-       sign-off run of f5ac249, against 16. Fixed as an estimate. The figure misses the stretch limit: the loop's flicker noise
-       dominates, and it is open with the loop's device sizes (``doc/notes/tdc-mismatch.md``).
+       sign-off run of f5ac249, against 16. Fixed as an estimate. The figure misses the stretch
+       limit: the loop's flicker noise dominates, and it is open with the loop's device sizes
+       (``doc/notes/tdc-mismatch.md``).
    * - R5
      - the conv decks' pulse width measured a start glitch, not the pulse
      - low

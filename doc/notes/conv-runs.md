@@ -115,10 +115,9 @@ measured and neither is worth making:
 | supply resistance 1 mOhm instead of 0.5 Ohm | 302 s | 133 |
 | Q0 and Q1 held away from the controller's bridges (to 3.5 us) | 119 s against 120 s | not read |
 
-The time therefore goes into evaluating every transistor of the converter at every iteration
-while the loop counts, and the front end's devices are evaluated although they do not move:
-ngspice evaluates every device in the first iteration of a time point, and bypass can only skip
-the later ones. The ways left to cut the conv benches' CPU change the design or the bench's
+The time therefore goes into evaluating the converter's transistors while the loop counts. Bypass
+saves only 19 % although the front end is at rest then. A likely reason, not measured here, is
+that the device models are evaluated at least once every time point whatever bypass allows. The ways left to cut the conv benches' CPU change the design or the bench's
 coverage: fewer loop passes a field (a smaller pedestal or a larger shrink per pass, both limited
 by the loop's dead zone and mismatch), fewer edges a pass (a loop of fewer stages), or fewer
 fields. The rest phase costs 8 % and would need a shorter counting window in the controller.
