@@ -1,6 +1,7 @@
 # Oveflux: magnetic-field-to-digital converter IP on SKY130 1.8 V devices.
 #   make run     the converter on transistors at tt: a field sweep on both ranges, codes and
 #                calibrated errors (about half an hour on 8 cores)
+#   make setup   the apt and PyPI packages that the other targets use (setup.sh)
 #   make check   the tests and the sign-off, as CI runs them (what .ci/run calls)
 #   make tables  gm/ID and inverter-delay tables from ngspice sweeps (build/tables)
 #   make rtl     the controller's Icarus image for ngspice's d_cosim (build/rtl/ovf_ctrl.vvp)
@@ -10,11 +11,14 @@ PYTHON ?= python3
 CONFIG := signoff/oveflux.toml
 CORE_CONFIG := signoff/oveflux_core.toml
 
-.PHONY: all run check test signoff tables rtl layout crossings clean
+.PHONY: all setup run check test signoff tables rtl layout crossings clean
 
 all: rtl layout
 
-layout: build/gds/ovf_core.gds
+setup:
+	./setup.sh
+
+layout: setup build/gds/ovf_core.gds
 
 build/gds/ovf_core.gds: layout/core.py
 	$(PYTHON) layout/core.py
@@ -29,7 +33,7 @@ rtl:
 tables:
 	$(PYTHON) -m oveflux.tables --out build/tables
 
-run: rtl layout
+run: setup rtl layout
 	signoff sim $(CONFIG) conv10 --corner tt
 	signoff sim $(CONFIG) conv1 --corner tt
 
@@ -46,7 +50,7 @@ crossings:
 	done
 	$(PYTHON) benches/crossings.py
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # The sign-off's last line is its verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN (exit 0)

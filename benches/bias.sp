@@ -5,7 +5,7 @@ Ven en 0 {vdd}
 Vref vref_pin 0 0.8
 Rref vref_pin vref 20k
 Cref vref 0 4p
-Xb vdd 0 en vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc rx rx ovf_bias
+Xb vdd 0 en vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc ir_loop rx rx ovf_bias
 .include benches/bias_loads.inc
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ Ven en 0 {vdd}
 Vref vref_pin 0 0.8
 Rref vref_pin vref 20k
 Xcr vref 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=45
-Xb vdd 0 en vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc rxf rxs ovf_bias
+Xb vdd 0 en vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc ir_loop rxf rxs ovf_bias
 Vinj rxs rxf dc 0 ac 1
 .include benches/bias_loads.inc
 .control

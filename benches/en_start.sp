@@ -32,7 +32,14 @@ Ven en0 0 pwl(0 0 2.2u 0 2.201u {vdd})
 Ren en0 en 1k
 Vrg rg0 0 0
 Rrg rg0 range 1k
-XTOP vdd 0 inp inn vref clk en range
+* TRIM[4:0] held at the mid code 16 (10000) by the host, through 1 kOhm
+Vtr4 tr40 0 {vdd}
+Rtr4 tr40 trim4 1k
+Rtr0 0 trim0 1k
+Rtr1 0 trim1 1k
+Rtr2 0 trim2 1k
+Rtr3 0 trim3 1k
+XTOP vdd 0 inp inn vref clk en range trim0 trim1 trim2 trim3 trim4
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 valid ovf_top
 * output pins: a kit flop's input and 50 um of wire each
 C0 count0 0 10f

@@ -19,12 +19,13 @@
 vdd vdd 0 {vdd}
 ven ben 0 {vdd}
 vbr bvref 0 0.8
-xb vdd 0 ben bvref bib_amp bib_cmpa bib_cmpb bib_cas bir_gm bir_tdc brx brx ovf_bias
+xb vdd 0 ben bvref bib_amp bib_cmpa bib_cmpb bib_cas bir_gm bir_tdc bir_loop brx brx ovf_bias
 vm_amp bib_amp cib_amp 0
 vm_cmpa bib_cmpa lcmpa 0
 xlcmpa lcmpa lcmpa 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlcmpb bib_cmpb bib_cmpb 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlcas bib_cas bib_cas 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdl bir_loop bir_loop 0 0 sky130_fd_pr__nfet_01v8 w=25.6 l=6.4 ad=7.42 as=7.42 pd=51.78 ps=51.78
 vm_gm bir_gm cir_gm 0
 vm_tdc bir_tdc cir_tdc 0
 * sensor: 10 mV/mT differential behind 2 kOhm a side, CM 0.9 V
@@ -98,7 +99,7 @@ vrs rsp rsc 0
 vrcm rsc 0 0.9
 rrsp rsp rinp 2k
 rrsn rsc rinn 2k
-xan vdd 0 rinp rinn rvref ben 0 ben 0 ben rq0 rq1 rq2 rsign rlact ovf_analog
+xan vdd 0 rinp rinn rvref ben 0 ben 0 ben rq0 rq1 rq2 rsign rlact 0 0 0 0 vdd ovf_analog
 
 * ---- loop delay stage, a replica of the 14-stage loop's (nfet 0.42/0.5, pfet_01v8_lvt 1.0/0.5,
 * 5.8 um MIM); replace it when the loop's stage changes

@@ -38,7 +38,7 @@ Vrst rst0 0 pulse({vdd} 0 100n 100p 100p 1 2)
 Rrst rst0 rst 50
 Vtdc tdc 0 0
 Vclr clr 0 {vdd}
-XAN vdd 0 inp inn vref en rg rst tdc clr q0 q1 q2 sign lact ovf_analog_s
+XAN vdd 0 inp inn vref en rg rst tdc clr q0 q1 q2 sign lact 0 0 0 0 vdd ovf_analog_s
 .control
 set num_threads=1
 save v(xan.ca) v(xan.cb)

@@ -2,8 +2,8 @@
 * and the loop's input.
 * CA and CB come from kit buffers (sky130_fd_sc_hd__buf_2) fed by 100 ps-edged sources through
 * 1 kOhm, with the 10 fF wires of ip/analog.sp; PULSE_N drives the loop (ovf_tdc_loop, held at
-* rest by TDC_EN low, so only its entry gates load the node) and 10 fF of wire; SIGN drives a kit
-* buffer (the controller's input crossing).
+* rest by TDC_EN low with its trim current off, so only its entry gates load the node) and 10 fF
+* of wire; SIGN drives a kit buffer (the controller's input crossing).
 * Sequence: A first (CB 0.5 ns after CA), both low, B first (CA 0.5 ns after CB), both low,
 * both together (zero field).
 * Figures: width_a_ps, width_b_ps (PULSE_N low time), ab_diff_ps (A-first minus B-first),
@@ -21,7 +21,7 @@ CWCA CA 0 10f
 CWCB CB 0 10f
 XP VDD 0 CA CB PULSE_N SIGN ovf_pulse
 CWPN PULSE_N 0 10f
-XL VDD 0 PULSE_N 0 CNT LOOP_ACT ovf_tdc_loop
+XL VDD 0 PULSE_N 0 CNT LOOP_ACT IRL 0 0 0 0 0 ovf_tdc_loop
 XBS SIGN 0 0 VDD VDD SGB sky130_fd_sc_hd__buf_2
 .options reltol=1e-5
 .save v(VDD) v(CA) v(CB) v(PULSE_N) v(SIGN)

@@ -21,7 +21,8 @@ XED E0 0 0 VDD VDD TDC_EN sky130_fd_sc_hd__buf_2
 * CNT_CLR: high until 3 ns
 Vc C0 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 XCD C0 0 0 VDD VDD CLR sky130_fd_sc_hd__buf_2
-XL VDD 0 PULSE_N TDC_EN CNT LOOP_ACT ovf_tdc_loop
+.include benches/loop_fixture.inc
+XL VDD 0 PULSE_N TDC_EN CNT LOOP_ACT IR_LOOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ovf_tdc_loop
 XN VDD 0 CNT CLR Q0 Q1 Q2 ovf_tdc_count
 CWCN CNT 0 5f
 XB0 Q0 0 0 VDD VDD QB0 sky130_fd_sc_hd__buf_2

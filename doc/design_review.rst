@@ -252,8 +252,8 @@ Found while fixing the first cut
      - high
      - open: delay devices large enough, or a shrink large enough, that random skew cannot reverse
        it
-     - loop alone, 10 samples at tt (design bench, ``doc/notes/tdc-mismatch.md``). Open (pending
-       ``loop_mismatch``): the stages of the span's attempts 2 and 3 kept dW positive over 8
+     - loop alone, 10 samples at tt (design bench, ``doc/notes/tdc-mismatch.md``). Open, as R7
+       (pending ``trim_*``): the stages of the span's attempts 2 and 3 kept dW positive over 8
        samples (12-49 ps, sigma 11.5 ps, and 22-58 ps, sigma 12.1 ps) and were not adopted for
        their span and CPU.
    * - M2
@@ -294,3 +294,110 @@ Found while fixing the first cut
      - rows ``cal_error_*`` on the extracted core, sign-off run of f5ac249: 1.40 (10 mT) and
        1.55 % FS (1 mT) at ff_hot, 0.38 and 0.66 at tt. Fixed.
 
+
+Review of the corners and the drawn core
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and status
+   * - R7
+     - mismatch breaks the loop: the shrink per pass spreads from -50 to +406 ps at tt (10
+       samples), and a negative sample reads saturation at every field
+     - high
+     - the shrink pair's edges timed by poly R into MIM and trimmed by TRIM[4:0] from the
+       off-chip calibration (``doc/notes/tdc-trim.md``); stages sized for matching
+     - CI bench ``trim`` (loop alone, 10 fixed seeds at tt and ss_cold) with the project rows
+       ``trim_dw_mid``, ``trim_spread`` and ``trim_window``. Open (pending): the trim moves the
+       shrink by 2.1 ps a code over -2 to 64 ps, but the first cut's delay stages spread it by
+       about 25 times that. Three attempts at the stages are recorded in
+       ``doc/notes/tdc-mismatch.md``: large inverters hold a third of the spread at twice the CPU
+       a pass; stages whose edges share one ramp hold it (2.4 ps a stage) at two and a half to
+       three times the CPU a pass; neither fits CI's CPU budget.
+   * - R8
+     - the README's two commands do not set up a fresh machine: ``make check`` stops without
+       pytest, ``make run`` and ``make layout`` without gdstk
+     - medium
+     - ``setup.sh`` installs the apt and PyPI packages that the targets use; ``make setup`` runs
+       it, and ``run``, ``test`` (so ``check``) and ``layout`` depend on it; ``.ci/run`` calls it
+     - ``make setup`` in a clone with an empty HOME and a Python without pytest or gdstk (a fresh
+       virtual environment): both installed; ``.ci/run`` in a clean clone. Fixed.
+   * - R9
+     - the loop's mismatch deck is in no folder
+     - medium
+     - the deck is the trim search bench
+     - ``benches/trim.py`` and ``oveflux/trim.py`` (tests in ``tests/test_trim.py``), bench
+       ``trim`` in ``signoff/oveflux.toml``. Fixed.
+   * - R10
+     - CI needs 522 core-minutes, 4.4 hours on a 2-core machine against 2
+     - high
+     - a loop with fewer edges a pass; new benches within their own budget
+     - CI's CPU line in the README; each bench's ``cpu_min``. Open: this change keeps the loop's
+       delay stages and the conv benches' CPU a pass, and adds the ``trim`` bench. The only stage
+       found that holds the mismatch costs more CPU a pass, not less (R7).
+   * - R11
+     - at ff, 1.62 V, 85 C with res and cap high, +-FS read +-353
+     - high
+     - the shrink follows R x C through the trim; the loop's span is the rest
+     - ``make crossings`` (not rerun in this change). Open (pending ``crossing_ff_rc_high``):
+       at the mid code the shrink moves over corners as the first cut's did, and the pulse still
+       enters near the loop's top at that crossing.
+   * - R12
+     - the noise estimate is 61.9 uT at tt against the stretch row's 16 uT, 90 % of it the
+       loop's flicker noise
+     - medium
+     - larger loop devices, with R7
+     - stretch row ``noise_1mT``. Open: the delay stages are unchanged, and the estimate does
+       not yet include the trim's RC edges (``doc/notes/noise-estimate.md``).
+
+Review of the revision after the corners
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and status
+   * - W1
+     - a die with slow shrink overflows even an 11-bit count (+2 FS at 963 counts)
+     - high
+     - the trim brings every sample within +-5 % of nominal
+     - row ``trim_window``. Open with R7: most samples stay outside the trim's range.
+   * - W2
+     - a die with fast shrink misses the calibrated-error rows (1.09 % FS of quantisation at
+       +1 sigma)
+     - high
+     - the trim is the plan, not a fallback
+     - row ``trim_window``; the model's sweep over shrink waits for the model (pending
+       ``ovf_model``). Open with R7.
+   * - W3
+     - +-5 % flatness of the shrink is 3.6 times the loop's nonlinearity budget
+     - medium
+     - the loop's own bow within 0.1 % FS; the model takes the shrink against width
+     - trim law and width sweep in ``doc/notes/tdc-trim.md`` (design runs): at tt the shrink
+       stays within 2 % from 6.5 to 10 ns. The model's use waits for the model (pending
+       ``ovf_model``).
+   * - W4
+     - the span rows and the CPU ceiling break CI
+     - high
+     - CPU a pass at most 1.0 s; +-2 FS at tt in conv10, at ss_cold and ff_hot from a short
+       bench
+     - Open: the +-2 FS rows are not built (pending ``span_2fs``), and the CPU a pass is the first
+       cut's (R10).
+   * - W5
+     - a trim search on transistors in every conv bench is costly and reads the field
+     - medium
+     - the trim is a code held by the host, found off-chip at its +FS field; the conv benches
+       hold the mid code
+     - ``oveflux.calibrate.search_trim`` and ``trim_for_full_scale`` with their tests
+       (``tests/test_calibrate.py``); ``benches/conv_bench.inc`` holds TRIM at 16. Fixed.

@@ -1,5 +1,5 @@
 * Bias reference
-.subckt ovf_bias VDD VSS EN VREF IB_AMP IB_CMPA IB_CMPB IB_CAS IR_GM IR_TDC RXF RXS
+.subckt ovf_bias VDD VSS EN VREF IB_AMP IB_CMPA IB_CMPB IB_CAS IR_GM IR_TDC IR_LOOP RXF RXS
 * Sizes from build/tables: pfet_01v8_lvt L=2 gives about 0.5 uA/um at gm/ID 8.5, so W=10 puts
 * 5 uA there; nfet_01v8_lvt L=2 gives 1.2 uA/um at gm/ID 13.
 
@@ -65,7 +65,9 @@ XPR RXF PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 p
 * R_B: I_R = 0.8 V / 80 kOhm = 10 uA (res_high_po_0p35 at 1.0 kOhm/um)
 XRB RXF VSS VSS sky130_fd_pr__res_high_po_0p35 l=80
 XPRPD PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* copies of the pass device: 10 uA to the transconductor's tail, 5 uA to the loop
+* copies of the pass device: 10 uA to the transconductor's tail, 5 uA to the ramp's cascode
+* bias, 5 uA to the loop's shrink trim
 XPGM IR_GM PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPTDC IR_TDC PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPLOOP IR_LOOP PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends ovf_bias

@@ -10,8 +10,14 @@ applied, in % of full scale.
     field(n) = f_half + (n - N_half) * (f_full - f_half) / (N_full - N_half)
 
 Inputs are {field_fs: code} mappings (field in units of full scale, code a signed integer).
+
+Before the two points are read, the trim code (TRIM[4:0]) is found by a binary search for the code
+whose count at +full scale is nearest 205. The same search serves any figure that rises or falls
+with the trim code.
 """
+import collections
 import math
+import numbers
 
 CAL_POINTS = (0.5, 1.0)
 TEST_POINTS = (0.3, 0.75)
@@ -83,6 +89,71 @@ def function_ok(codes):
 def fs_codes(codes):
     """|code| at +1 and at -1 of full scale."""
     return abs(_code(codes, 1.0)), abs(_code(codes, -1.0))
+
+
+TrimResult = collections.namedtuple("TrimResult", "code figure reads")
+TrimResult.__doc__ = "Chosen trim code, its figure, and every (code, figure) read in order."
+
+
+def _figure(value, code):
+    if value is None or isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise CalibrationError(f"figure at trim code {code} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise CalibrationError(f"figure at trim code {code} is not finite: {value!r}")
+    return value
+
+
+def _whole(value, name, low, high):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not low <= value <= high:
+        raise CalibrationError(f"{name} must be an integer in {low}..{high}, not {value!r}")
+    return int(value)
+
+
+def search_trim(read, target, rising, bits=5, start=None):
+    """Trim code whose figure read(code) is nearest target, by a binary search, as a TrimResult."""
+    if not callable(read):
+        raise CalibrationError(f"read must be callable, not {read!r}")
+    if isinstance(target, bool) or not isinstance(target, numbers.Real) or not math.isfinite(target):
+        raise CalibrationError(f"target must be a finite number, not {target!r}")
+    if not isinstance(rising, bool):
+        raise CalibrationError(f"rising must be True or False, not {rising!r}")
+    bits = _whole(bits, "bits", 1, 8)
+    top = 2 ** bits - 1
+    mid = 2 ** (bits - 1)
+    code = mid if start is None else _whole(start, "start", 0, top)
+    figures = {}
+
+    # bracket the target, short of it at low and at or past it at high
+    low, high = -1, top + 1
+    while high - low > 1:
+        if code not in figures:
+            figures[code] = _figure(read(code), code)
+        value = figures[code]
+        past = value >= target if rising else value <= target
+        if past:
+            high = code
+        else:
+            low = code
+        code = (low + high + 1) // 2
+
+    # Compare every code read, not just the bracket ends, because a trim DAC with mismatch can
+    # step back at a carry. A tie goes to the code nearer mid.
+    best = min(figures, key=lambda c: (abs(figures[c] - target), abs(c - mid), c))
+    return TrimResult(best, figures[best], tuple(figures.items()))
+
+
+def trim_for_full_scale(read_fs_code, target=205):
+    """Trim code whose |code| at +full scale, read_fs_code(trim), is nearest target."""
+    if not callable(read_fs_code):
+        raise CalibrationError(f"read_fs_code must be callable, not {read_fs_code!r}")
+
+    def count(trim):
+        value = read_fs_code(trim)
+        if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+            raise CalibrationError(f"full-scale code at trim code {trim} is not an integer: {value!r}")
+        return abs(int(value))
+
+    return search_trim(count, target, rising=False)
 
 
 def main(argv=None):

@@ -103,3 +103,84 @@ def test_main_reads_lines_and_rejects_garbage(tmp_path, capsys):
     f.write_text("0.5 100\n1.0 two hundred\n")
     with pytest.raises(cal.CalibrationError):
         cal.main([str(f)])
+
+
+def falling(code):
+    return 400 - 8 * code
+
+
+def test_trim_falling_count_picks_nearest_neighbour():
+    # 24 reads 208 and 25 reads 200: |3| beats |5|
+    result = cal.search_trim(falling, 205, rising=False)
+    assert (result.code, result.figure) == (24, 208)
+    codes = [c for c, _ in result.reads]
+    assert len(codes) <= 5 + 1 and len(set(codes)) == len(codes)
+    assert codes[0] == 16
+    assert cal.search_trim(falling, 205, rising=False, start=3).code == 24
+
+
+def test_trim_swapped_direction_misses():
+    assert cal.search_trim(falling, 205, rising=True).code != 24
+
+
+def test_trim_rising_float_figure():
+    result = cal.search_trim(lambda c: 10 + 2.5 * c, 50.0, rising=True)
+    assert (result.code, result.figure) == (16, 50.0)
+
+
+def test_trim_saturated_die_moves_up():
+    # 511 up to code 27, then 230, 210, 190, 170
+    result = cal.search_trim(lambda c: 511 if c < 28 else 790 - 20 * c, 205, rising=False)
+    assert result.code == 29
+    assert [f for _, f in result.reads].count(511) >= 2
+
+
+def test_trim_step_back_at_carry_returns_nearest_read():
+    def law(c):
+        return falling(c) + (28 if c >= 16 else 0)
+    result = cal.search_trim(law, 282, rising=False)
+    reads = dict(result.reads)
+    assert reads[result.code] == result.figure == law(result.code)
+    assert abs(result.figure - 282) == min(abs(f - 282) for f in reads.values())
+
+
+@pytest.mark.parametrize("target, code, rival, code_first", [
+    (195, 20, 21, True), (205, 19, 20, False), (275, 13, 12, False), (285, 12, 11, True),
+])
+def test_trim_tie_goes_to_code_nearer_mid(target, code, rival, code_first):
+    # both codes are 5 away from the target
+    result = cal.search_trim(lambda c: 400 - 10 * c, target, rising=False)
+    assert result.code == code
+    order = [c for c, _ in result.reads]
+    assert (order.index(code) < order.index(rival)) == code_first
+
+
+@pytest.mark.parametrize("bad", [None, True, "12", float("nan"), float("inf")])
+def test_trim_garbled_read_fails_with_code(bad):
+    def law(c):
+        return bad if c == 24 else falling(c)
+    with pytest.raises(cal.CalibrationError, match="24"):
+        cal.search_trim(law, 205, rising=False)
+
+
+@pytest.mark.parametrize("kwargs", [
+    {"bits": 0}, {"bits": 9}, {"bits": True}, {"bits": 2.0},
+    {"start": -1}, {"start": 32}, {"start": 3.0},
+    {"read": 5}, {"target": float("nan")}, {"target": None}, {"rising": "no"},
+])
+def test_trim_bad_arguments_fail(kwargs):
+    args = dict(read=falling, target=205, rising=False)
+    args.update(kwargs)
+    with pytest.raises(cal.CalibrationError):
+        cal.search_trim(**args)
+
+
+def test_trim_for_full_scale_uses_magnitude():
+    assert cal.trim_for_full_scale(falling).code == 24
+    assert cal.trim_for_full_scale(lambda t: -falling(t)).code == 24
+
+
+@pytest.mark.parametrize("bad", [208.0, None, True, "208"])
+def test_trim_for_full_scale_rejects_non_integer(bad):
+    with pytest.raises(cal.CalibrationError, match="trim code 16"):
+        cal.trim_for_full_scale(lambda t: bad)

@@ -59,7 +59,7 @@ def test_missing_run_fails(tmp_path, capsys):
     assert not complete
     assert table[1][4] == "no run"
     assert crossings.main(["--root", str(tmp_path)]) == 1
-    assert "| loop drive | tdc_drive | sf_cold |  | no run |" in capsys.readouterr().out
+    assert "| loop trim | tdc_trim | sf_cold |  | no run |" in capsys.readouterr().out
 
 
 def test_each_supply_of_a_sweep_is_a_row(tmp_path):
@@ -126,7 +126,7 @@ def test_plan_lists_for_make(capsys):
     assert crossings.main(["--benches"]) == 0
     assert capsys.readouterr().out.split() == [
         "startup", "bias_loop", "loopgain", "amp_dc", "comp_ramp", "headroom", "tdc_pulse", "tdc",
-        "tdc_drive", "tdc_count"]
+        "tdc_trim", "tdc_count"]
     assert crossings.main(["--corners", "tdc_count"]) == 0
     assert capsys.readouterr().out.strip() == ",".join(crossings.LOGIC)
     assert crossings.main(["--corners", "conv10"]) == 2

@@ -8,7 +8,10 @@ turn the ramps' race into a pulse; and a cyclic pulse-shrinking loop counts it. 
 count of about 200 at +-10 mT or +-1 mT full scale, at 20 kS/s, from 1.62 to 1.98 V and -40 to
 85 C. The technique is that of "Magnetic-field-to-digital converter using PWM and TDC techniques"
 (Kuo, Chen and Liu), sections 2.2 to 2.4; its calibration (section 3) becomes one two-point line
-for each sign here.
+for each sign here. A static input TRIM[4:0] sets the loop's shrink per pass (about 2.1 ps a
+code, 32 ps at the mid code 16 at tt): your host finds the code first with
+`oveflux.calibrate.trim_for_full_scale`, which searches for the code whose full-scale count is
+nearest 205, and then takes the four calibration codes.
 
 ```
  sensor (bench)      ovf_amp              ovf_gm              ovf_core: ovf_ramp (K = 4, 4 x 0.25 pF a side)
@@ -16,7 +19,8 @@ for each sign here.
                       gain 1 | 10                                                    | CA, CB
  COUNT[9:0], VALID <- ovf_ctrl (SV, d_cosim) <- ovf_tdc_count (Q0-Q2) <- ovf_tdc_loop <- ovf_pulse (pedestal,
                       ^ SIGN, LOOP_ACT                                  (mirrored,      sign arbiter)
- ovf_bias: beta multiplier + start-up + EN; VREF/R loop -> transconductor tail, ramp cascode bias
+ ovf_bias: beta multiplier + start-up + EN; VREF/R loop -> transconductor tail, ramp cascode bias,
+           loop trim DAC (TRIM[4:0])
 ```
 
 The blocks are hand-written SPICE under `ip/` (one subcircuit a file, ports in `doc/blocks.md`). The
@@ -88,8 +92,9 @@ point while the loop counts. The profile and what was tried are in `doc/notes/co
 
 ## Commands
 
-Two commands do all the set-up on a fresh machine (with the kit under `$PDK_ROOT`, ngspice,
-Icarus and `signoff` installed):
+Two commands run the project. Each installs what it uses first (`setup.sh`, also `make setup`:
+the apt packages and pytest and gdstk from PyPI); the kit under `$PDK_ROOT` and `signoff` must
+be on the machine already.
 
 - `make run`: the main job. The converter on transistors at tt converts a field sweep
   (+-0.05, 0.3, 0.5, 0.75 and 1 of full scale) on both ranges, four ngspice runs at a time, and

@@ -13,14 +13,76 @@ first cut's minimum delay devices (nfet 0.42 x 0.5 um, sigma(Vth) 7.3 mV, and lv
 um, 19.6 mV) that is about 1 % of a 1.2 ns stage delay per stage. Summed in quadrature over 28
 stages it is several tens of ps against a designed shrink of about 30 ps.
 
-**Fix (open).** Not done in this cut. The shrink must exceed the loop's random skew by a wide
-margin at every corner: larger delay devices (sigma falls with the square root of the area, and
-so does their flicker noise, which dominates the noise estimate in noise-estimate.md), fewer
-stages, or a larger designed shrink with a longer ramp time to keep about 200 counts. The fix
-needs a mismatch run of the loop as a project row, which comes with it.
+**Status.** Open after the attempts below (pending `oveflux:spec:trim_*`). The loop now carries
+the trim of tdc-trim.md, which moves dW by 2.1 ps a code over 0 to 65 ps, but the delay stages'
+spread is about 25 times that range.
 
-**Attempt 2 (tdc-span.md).** Transition-timed stages, whose two edges pass the same ramp and
-detector, cut a stage's random skew from about 15 ps to 2.2 ps. Over 8 mismatch samples of that
-loop at tt, dW stayed positive (12.2 to 49.1 ps, sigma 11.5 ps, nominal 30.8 ps); the fast gates
-kept from the committed loop (XA at the shrink node most of all) now dominate. It was not adopted
-because a pass costs about twelve times the CPU, so the committed loop still has the problem.
+## Why the spread is hard to shrink
+
+A stage passes the leading edge of the pulse through one device and the trailing edge through
+the other, and the next stage reads the two edges at its threshold from opposite sides. Both
+the drive mismatch and the threshold mismatch therefore add to the width change instead of
+cancelling. With N stages of delay t and a random skew of s t each, the loop's spread is
+s L / sqrt(N) for a loop delay L, and L must hold about 530 to 700 dW (pedestal, twice full scale
+and a dead zone), so
+
+    sigma(dW) / dW = s K / sqrt(N),   K = L / dW, about 530 to 700.
+
+Reaching 0.15 with the present 14 stages needs s near 0.1 %, against 3.4 % for the first cut's
+stage. For stages that are their own load, s^2 times the stage capacitance is roughly fixed by
+the kit (the mismatch area is the gate area), so the spread costs loop power: about 0.6 mW of
+switching at 200 passes a conversion for 0.15, which the 0.8 mW power limit cannot take.
+
+## Attempt 4: large standard-Vt inverter stages (not adopted)
+
+Chains of ten inverters, 10 fixed seeds at tt, random skew a stage from the width change between
+the second and the ninth output (`dev` design runs, schematic, reltol 3e-5):
+
+| stage | delay | random skew a stage | time points a stage edge |
+|---|---|---|---|
+| first cut: nfet 0.42/0.5, lvt pfet 1.0/0.5, 67 fF MIM | 1.26 ns | 42.6 ps (3.4 %) | 11.8 |
+| nfet 0.84/1.0, pfet 2.5/1.0, 50 fF MIM | 1.78 ns | 25.8 ps (1.4 %) | 13.6 |
+| nfet 6/1, pfet 15/1, 72 fF MIM | 0.82 ns | 4.8 ps (0.59 %) | 20.8 |
+| nfet 4/1.5, pfet 10/1.5, self-loaded | 1.18 ns | 5.0 ps (0.43 %) | 21.2 |
+| nfet 8/1.5, pfet 20/1.5, self-loaded | 1.17 ns | 3.5 ps (0.30 %) | 24.1 |
+
+A mirrored loop of the last stage (five a half, NANDs and drivers of the same size) gave a
+spread of 37.6 ps over 10 samples against 115 ps for the first cut's loop in the same harness,
+at 516 time points a pass against 237 (2.2 times the CPU). Its dW also moved with the pulse width
+(11.7, 2.3, 0.6 and -2.7 ps at 8, 10, 12 and 14 ns with balanced drivers), because self-loaded
+long-channel edges settle slowly. It was not adopted: twice the CPU a pass, a spread still above
+the trim's range, and a width dependence that the calibration lines would not absorb.
+
+## Attempt 5: stages whose two edges charge one ramp (not adopted)
+
+Each stage follows its input after a ramp delay for both edges. An XNOR of input and output
+starts a cascoded current source into a MIM, one detector reads the ramp, and clocked writers
+flip the output, which ends the ramp. Both edges then pass the same source, capacitor and
+detector, so only the writers and the next XNOR differ between them. This is attempt 3 of
+tdc-span.md with a current-source ramp, one switch and one clamp.
+
+- Random skew a stage: 2.4 ps over 10 samples (2.2 ns stages), against 42.6 ps for the first
+  cut's inverter. A weak keeper (L = 2) let the outputs drift after a write and made the stage
+  delay depend on the pulse width by up to 36 ps; a keeper at L = 0.3 removed that.
+- The count does not depend on the solver tolerance, because both edges take the same
+  integration error: a ring's dW read -61.60, -61.47 and -61.65 ps at reltol 1e-4, 3e-5 and
+  1e-5 (-25.6 ps at 1e-3).
+- A ring of four long and two short stages (31 to 35 ns) took 593 to 731 time points a pass at
+  reltol 1e-4, loop alone, against 237 for the first cut's loop at 3e-5: two and a half to three
+  times the CPU. The points go to the slow ramp crossing the detector's threshold and the writes
+  that follow it.
+- Writers clocked by the detector's slow output made each stage's delay differ by up to 579 ps
+  between the two edges. Alternate stages cancel it, but it needs a sharper clock before the
+  ring can be trusted at the corners.
+
+It was not adopted, because the conv benches already need 2.5 times CI's CPU budget and this
+stage would more than double it. It is the route that holds the spread.
+
+## Attempt 6: the trim on the first cut's delay stages (adopted, short of the spread)
+
+The loop keeps the first cut's stages and gains the trim of tdc-trim.md. The search bench
+(`trim` in `signoff/oveflux.toml`, loop alone, 10 fixed seeds, schematic) ran at tt in a design
+run of this change: dW at the mid code from -544 to +369 ps, 7 of 10 samples negative, sigma
+over mean 2.2, and 1 of 10 samples trimmed into +-5 % of the nominal 33.3 ps. The trim works on a
+nominal die and gives the calibration its handle, but it cannot bring these stages' spread into
+range.

@@ -1,0 +1,72 @@
+# Loop: the shrink per pass and its trim
+
+The shrink per pass dW now comes from a current that the host sets with TRIM[4:0], not from the
+P-weakness of a driver. You find the code with the off-chip calibration
+(`oveflux.calibrate.trim_for_full_scale`: a binary search for the code whose +FS count is nearest
+205); the conv benches apply the mid code 16.
+
+## Design
+
+Each half's shrink edge is an RC fall. N2 high opens XDPN, and the shrink node (HA or HB) falls
+through 34 kOhm of res_high_po into a 3.5 x 3.5 um MIM and XA's gate; the rise is a fast pfet.
+Half A's falling edge is its trailing edge and half B's is its leading edge, so the two falls
+cancel and the loop's own residue is -2 to -3 ps a pass. The trim DAC (five groups of 1 to 16
+fingers of a 61 nA unit, copies of the 82-finger diode that takes the bias block's 5 uA VREF/R
+current) speeds up HA's fall only. Half B carries the same DAC with its switches held off. A
+cascode holds the units' drains, and the DAC current is steered into HA only while N2 is high
+and A0 has not yet risen, and to VDD otherwise, so the units never leave saturation. XA reads
+the fall at about VDD/2.
+
+## Trim law
+
+Design runs of the loop alone with the bias block (schematic, no mismatch, 8 ns pulse, reltol
+1e-5, dW over passes 2-12):
+
+| corner | code 0 | 15 | 16 | 17 | 31 | loop delay |
+|---|---|---|---|---|---|---|
+| tt | -2.4 ps | 29.9 | 32.0 | 34.1 | 63.6 | 19.10 ns |
+| ss_cold | -3.3 | 44.1 | 49.2 | 52.1 | 96.5 | 28.49 |
+| ff_hot | -3.0 | 22.4 | 23.3 | 25.1 | 47.5 | 13.82 |
+
+A code step is 2.1 ps at tt (6.5 % of the mid code's dW), with no larger step at the MSB. At the
+mid code dW follows the first cut's loop (31.8, 52.0 and 23.4 ps), so the corner counts stay
+where they were. `benches/tdc_trim.sp` (design bench, tt, a pulse of 0.45 loop delays) gives
+-1.9, 33.2 and 64.9 ps at codes 0, 16 and 31.
+
+dW at the mid code against the pulse width, same runs:
+
+| corner | widths (ns) | dW (ps) |
+|---|---|---|
+| tt | 5, 6.5, 8, 10, 11.5 | 42.9, 33.2, 32.0, 33.3, 29.4 |
+| ss_cold | 8, 10, 12.5, 15 | 49.2, 47.6, 49.2, 49.2 |
+| ff_hot | 4, 5, 6.5, 8 | 30.5, 25.3, 24.2, 23.3 |
+
+At tt dW stays within 2 % from 6.5 to 10 ns. Below about 0.3 loop delays it rises as before
+(tdc-settling.md).
+
+## Failures on the way
+
+- **Current-source edges.** A cascoded nfet source for each shrink edge turned off and on every
+  pass and kicked its gate line. dW then fell from 129 to 20 ps between 5 and 11 ns pulses. With
+  500 pF on the line it was flat, which showed the cause. The RC fall has no bias line.
+- **The DAC's channel charge.** With the DAC wired straight to HA, or through a plain switch, its
+  long units (L = 6.4) entered triode at rest and their channel charge loaded the next edge. The
+  trim then changed dW by 120 to 290 ps at code 16 instead of about 30, and the effect rebuilt
+  over tens of ns. The cascode and the steering to VDD fix it.
+- **A switch that throttled the trim.** Standard pfet switches between HA and the DAC cut off as
+  HA fell toward their threshold, so the trim's effect depended on the corner. The switches are
+  lvt pfets.
+- **The steering to VDD opened during the fall.** The VDD path was first a pfet gated by HA. It
+  opened while HA fell through 1.1 V and pulled HA up through the DAC switches. It now waits for
+  A1.
+- **XA's threshold.** With XA at 0.42 VDD (nfet 0.84/0.3, pfet 1.68/0.3) it read the slow tail
+  of the fall, where a small current moves the crossing most. dW at code 16 was then 1.8 times
+  tt's at ss_cold and 2 times at ff_hot. XA now switches at 0.46-0.52 VDD.
+- **Wide DAC devices.** Single devices of width 0.42 to 6.72 um made the step at the MSB three
+  times the others (narrow-width effect). Fingers of 0.42 um, in the DAC and in its diode, give
+  even steps.
+
+## Over mismatch
+
+The trim covers dW from -2 to 64 ps at tt. The delay stages' own spread is far wider (sigma about
+150 to 250 ps), so most samples stay out of the trim's reach. That is open (tdc-mismatch.md).
