@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Whole-converter conversion bench (conv10, conv1)."""
-# CPU a corner in the sign-off run of commit f5ac249 (reltol 3e-5, KLU, bypass, extracted core,
-# 24 runs sharing 8 cores): conv10 86 / 84 / 81 core-minutes at tt / ss_cold / ff_hot, conv1
-# 86 / 81 / 81. A field alone takes 2.5-9 CPU minutes at tt.
+# CPU a corner in the sign-off run of commit b3c7dec (reltol 3e-5, KLU, bypass, extracted core,
+# 24 runs sharing 8 cores): conv10 93 / 97 / 84 core-minutes at tt / ss_cold / ff_hot, conv1
+# 92 / 93 / 84. A field alone takes 3-10 CPU minutes at tt.
 import argparse
 import os
 import sys

@@ -292,7 +292,8 @@ Found while fixing the first cut
      - degeneration 2 x 41.2 um instead of 2 x 38.7 um: di/I 0.097 at full scale, a pulse about
        5 % shorter (``doc/notes/cal-error-ff.md``)
      - rows ``cal_error_*`` on the extracted core, sign-off run of f5ac249: 1.40 (10 mT) and
-       1.55 % FS (1 mT) at ff_hot, 0.38 and 0.66 at tt. Fixed.
+       1.55 % FS (1 mT) at ff_hot, 0.38 and 0.66 at tt; with the trimmed loop (sign-off run of
+       b3c7dec) 0.77 and 0.66 at ff_hot, 0.66 and 0.34 at tt. Fixed.
 
 
 Review of the corners and the drawn core
@@ -316,7 +317,9 @@ Review of the corners and the drawn core
      - CI bench ``trim`` (loop alone, 10 fixed seeds at tt and ss_cold) with the project rows
        ``trim_dw_mid``, ``trim_spread`` and ``trim_window``. Open (pending): the trim moves the
        shrink by 2.1 ps a code over -2 to 64 ps, but the first cut's delay stages spread it by
-       about 25 times that. Three attempts at the stages are recorded in
+       about 25 times that (sign-off run of b3c7dec: mid-code shrink from -543 to +369 ps at tt,
+       sigma over mean 2.21 and 1.93 at tt and ss_cold, 1 of 10 samples trimmed into +-5 % at
+       each). Three attempts at the stages are recorded in
        ``doc/notes/tdc-mismatch.md``: large inverters hold a third of the spread at twice the CPU
        a pass; stages whose edges share one ramp hold it (2.4 ps a stage) at two and a half to
        three times the CPU a pass; neither fits CI's CPU budget.
@@ -338,9 +341,10 @@ Review of the corners and the drawn core
      - CI needs 522 core-minutes, 4.4 hours on a 2-core machine against 2
      - high
      - a loop with fewer edges a pass; new benches within their own budget
-     - CI's CPU line in the README; each bench's ``cpu_min``. Open: this change keeps the loop's
-       delay stages and the conv benches' CPU a pass, and adds the ``trim`` bench. The only stage
-       found that holds the mismatch costs more CPU a pass, not less (R7).
+     - CI's CPU line in the README; each bench's ``cpu_min``. Open: the sign-off run of commit
+       b3c7dec took 586 core-minutes, 543 in the conv benches (45 more than before, with the
+       trim's devices in the loop) and 19 in the new ``trim`` bench. The only stage found that
+       holds the mismatch costs more CPU a pass, not less (R7).
    * - R11
      - at ff, 1.62 V, 85 C with res and cap high, +-FS read +-353
      - high
@@ -353,8 +357,9 @@ Review of the corners and the drawn core
        loop's flicker noise
      - medium
      - larger loop devices, with R7
-     - stretch row ``noise_1mT``. Open: the delay stages are unchanged, and the estimate does
-       not yet include the trim's RC edges (``doc/notes/noise-estimate.md``).
+     - stretch row ``noise_1mT``: 61.9 / 75.2 / 53.3 uT at tt / ss_cold / ff_hot in the sign-off
+       run of b3c7dec. Open: the delay stages are unchanged, and the estimate does not yet include
+       the trim's RC edges (``doc/notes/noise-estimate.md``).
 
 Review of the revision after the corners
 ----------------------------------------

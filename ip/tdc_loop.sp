@@ -19,7 +19,7 @@ XGNB GX TDC_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XGPA N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGPB N2 TDC_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * shrink edge A: fast rise through XDPP; the fall runs through RA (34 kOhm of res_high_po)
-* and XDPN against CHA plus XA's gate, so it follows poly R x MIM C like the ramps
+* and XDPN against CHA plus XA's gate, so its time scales with poly R x MIM C
 XDPP HA N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRA HA JA VSS sky130_fd_pr__res_high_po_0p35 l=34
 XDPN JA N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -37,7 +37,7 @@ XSA1 TA TRIM1 DA1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XSA2 TA TRIM2 DA2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSA3 TA TRIM3 DA3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSA4 TA TRIM4 DA4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* XKA (lvt, so TA sits about 0.25 V up) holds the units' drains still, and HA never sees their
+* XKA (lvt, so TA sits about 0.2 V up) holds the units' drains still, and HA never sees their
 * capacitance, which changes with the code. SA takes its current from HA only while N2 is high
 * and A0 has not yet risen, and from VDD while N2 is low or A1 is low, so the units never leave
 * saturation (their channel charge takes tens of ns to rebuild at 1 uA, and would make the

@@ -34,59 +34,68 @@ d_cosim and Icarus, with a transistor-level sky130_fd_sc_hd buffer at every cros
 
 ## Results
 
-The figures below come from one whole `.ci/run` of commit f5ac249 in a clean clone with an empty
-HOME (4050 s on 8 cores, 522 core-minutes of CPU for the whole machine). Its verdicts were SIGNOFF
+The figures below come from one whole `.ci/run` of commit b3c7dec in a clean clone with an empty
+HOME (4540 s on 8 cores, 586 core-minutes of CPU for the whole machine). Its verdicts were SIGNOFF
 PASS for the drawn core (`signoff/oveflux_core.toml`: Magic and KLayout DRC, LVS, extraction,
 `core_offset`, the planted layout fault caught) and SIGNOFF OPEN for the converter. The conv benches
 simulate the core (ramp pair and both comparators) from its extracted netlist and every other block
 from its schematic, so the conv rows stand on the extracted core. The other rows are on the
-schematic. The last column gives conv10 and conv1 at tt with the core's schematic instead, from
-`signoff sim` design runs of the same circuits (the main configuration with the core's `layout` key
-removed). The conv runs count at reltol 3e-5 with the KLU solver, and codes are signed counts. Every
-binding and project row that was measured was met, the stretch noise row missed, and what is missing
-is in `signoff/pending`.
+schematic. The conv runs count at reltol 3e-5 with the KLU solver, hold TRIM at the mid code 16,
+and codes are signed counts. Every binding row that was measured was met. The stretch noise row
+and the three trim rows missed, and what is missing is in `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | schematic core, tt |
-|---|---|---|---|---|---|
-| full_scale_10mT_typ (conv10.fs_code) | 180-220 | 207, 207 | judged at tt only | judged at tt only | 202, 202 |
-| full_scale_1mT_typ (conv1.fs_code) | 180-220 | 201, 201 | judged at tt only | judged at tt only | 196, 196 |
-| function_10mT / function_1mT | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| span_10mT / span_1mT | <= 255 | 207 / 201 | 172 / 162 | 207 / 203 | 202 / 196 |
-| cal_error_10mT_typ | <= 1 % FS | 0.38 | | | 0.39 |
-| cal_error_10mT / cal_error_1mT | <= 2 % FS | 0.38 / 0.66 | 0.86 / 0.47 | 1.40 / 1.55 | 0.39 / 0.34 |
-| offset_10mT (mean +- 3 sigma, 30 samples, schematic) | +-1.5 mT | -1.19 .. 1.07 | -1.30 .. 1.18 | not judged | |
-| offset_1mT (schematic) | +-0.6 mT | -0.28 .. 0.26 | -0.30 .. 0.29 | not judged | |
-| pm_diff_gain1 / gain10 (schematic) | >= 55 deg | 77.4 / 85.2 | 81.3 / 86.0 | 75.4 / 85.2 | |
-| pm_cmfb_gain1 / gain10 (schematic) | >= 55 deg | 77.5 / 76.1 | 82.2 / 81.4 | 73.2 / 70.9 | |
-| ref_startup at 1.62 / 1.98 V (schematic) | <= 10 us | 1.14 / 1.00 | 1.44 / 1.24 | 0.96 / 0.88 | |
-| power (whole frame at +10 mT) | <= 0.8 mW | 0.473 | | | |
-| model_agree_10mT / _1mT | <= 1 % FS | pending: the model is not built | | | |
-| noise_1mT (stretch, .noise estimate of the whole chain, schematic) | <= 16 uT | 61.9 | 75.2 | 53.3 | |
-| drift (stretch) | <= 10 % | not built | | | |
-| pm_bias_loop (project row, schematic) | >= 55 deg | 71.9 | 73.3 | 70.6 | |
-| overrange_1mT (project row, +-5 mT) | 511 | 511, 511 | | | |
-| logic_*, flow_* | | pending: not built | | | |
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| full_scale_10mT_typ (conv10.fs_code) | 180-220 | 209, 208 | judged at tt only | judged at tt only |
+| full_scale_1mT_typ (conv1.fs_code) | 180-220 | 202, 202 | judged at tt only | judged at tt only |
+| function_10mT / function_1mT | 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| span_10mT / span_1mT | <= 255 | 209 / 202 | 196 / 186 | 200 / 197 |
+| cal_error_10mT_typ | <= 1 % FS | 0.66 | | |
+| cal_error_10mT / cal_error_1mT | <= 2 % FS | 0.66 / 0.34 | 0.63 / 0.51 | 0.77 / 0.66 |
+| offset_10mT (mean +- 3 sigma, 30 samples, schematic) | +-1.5 mT | -1.04 .. 1.19 | -1.15 .. 1.32 | not judged |
+| offset_1mT (schematic) | +-0.6 mT | -0.23 .. 0.27 | -0.25 .. 0.29 | not judged |
+| pm_diff_gain1 / gain10 (schematic) | >= 55 deg | 77.4 / 85.2 | 81.3 / 86.0 | 75.4 / 85.2 |
+| pm_cmfb_gain1 / gain10 (schematic) | >= 55 deg | 77.5 / 76.1 | 82.2 / 81.4 | 73.2 / 70.9 |
+| ref_startup at 1.62 / 1.98 V (schematic) | <= 10 us | 1.15 / 1.00 | 1.45 / 1.25 | 0.97 / 0.88 |
+| power (whole frame at +10 mT) | <= 0.8 mW | 0.485 | | |
+| model_agree_10mT / _1mT | <= 1 % FS | pending: the model is not built | | |
+| noise_1mT (stretch, .noise estimate of the whole chain, schematic) | <= 16 uT | 61.9 | 75.2 | 53.3 |
+| drift (stretch) | <= 10 % | not built | | |
+| pm_bias_loop (project row, schematic) | >= 55 deg | 72.5 | 73.8 | 71.4 |
+| overrange_1mT (project row, +-5 mT) | 511 | 511, 511 | | |
+| trim_dw_mid (project row, 10 samples, loop alone, schematic) | > 0 ps | -543 .. 369, 7 below | -958 .. 685, 7 below | not judged |
+| trim_spread (sigma / mean at the mid code) | <= 0.15 | 2.21 | 1.93 | not judged |
+| trim_window (after the trim search) | +-5 % | 1 of 10 inside | 1 of 10 inside | not judged |
+| logic_*, flow_* | | pending: not built | | |
 
 The drawn comparators are slower than the schematic's (2.0 ns against 1.5 ns at tt), and their
 delay difference between the fast and the slow ramp lengthens the pulse, so the extracted core
-reads about 5 counts more at full scale. The transconductor's degeneration was lengthened to keep
-the full-scale pulse off the loop's curved top at ff_hot (`doc/notes/cal-error-ff.md`).
+reads about 5 counts more at full scale than the schematic core.
+
+The loop's shrink per pass now comes from the trim (`doc/notes/tdc-trim.md`). At the mid code it
+is 32 ps at tt and moves over the corners as the first cut's did, so the counts stay in their
+windows; calibrated error at ff_hot fell from 1.40 to 0.77 % FS on the 10 mT range against the
+previous run (commit f5ac249). The trim works on a nominal die, but not over mismatch. The trim
+bench (`trim`, the loop alone with 10 fixed-seed samples) shows the delay stages spreading the
+shrink per pass over about 25 times the trim's range of -2 to 64 ps, so most dies would still
+read saturation at every field. The stages that hold the spread were measured and cost two to
+three times the CPU a pass (`doc/notes/tdc-mismatch.md`).
 
 The noise estimate misses its stretch limit: the loop's delay stages carry about 90 %
 of it as flicker noise (`doc/notes/noise-estimate.md`). The planted fault `bias_no_startup` (the
 start-up injector left out) was caught by ref_startup in the same run.
 
-Two faults of the loop are open, each a key in `signoff/pending`. Fields above about 1.4 full
-scale latch the loop, so they read as saturated (511) instead of counting
-(`doc/notes/tdc-settling.md`). Three loops whose stages follow poly R times MIM C were built and
-measured alone, and none holds twice full scale at a CPU the conv benches can afford
-(`doc/notes/tdc-span.md`). With the kit's mismatch the committed loop's shrink per pass changes
-sign in most samples (`doc/notes/tdc-mismatch.md`), so a die can read saturation at every field.
-No row of the configuration shows either yet.
+Fields above about 1.4 full scale latch the loop, so they read as saturated (511) instead of
+counting (`doc/notes/tdc-settling.md`). Three loops whose stages follow poly R times MIM C were
+built and measured alone, and none holds twice full scale at a CPU the conv benches can afford
+(`doc/notes/tdc-span.md`). That is the key `span_2fs` in `signoff/pending`; no row shows it yet.
 
-The CI run took 4050 s on 8 cores and 522 core-minutes. The conv benches alone used 498 of them
-(their `cpu_min` figures, 81-86 core-minutes a bench and corner with 24 runs sharing the
-machine), more than twice the 200 core-minutes that a 2-core CI machine can finish in 2 hours.
+The CI run took 4540 s on 8 cores and 586 core-minutes. The conv benches used 543 of them (their
+`cpu_min` figures, 84-97 core-minutes a bench and corner with 24 runs sharing the machine) and the
+trim bench 19. That is nearly three times the 200 core-minutes that a 2-core CI machine can finish
+in 2 hours. The conv benches took 45 more core-minutes than in the previous run. The loop now
+has the trim's devices and a 10 % longer loop delay; how much each of them costs was not
+measured.
 Nearly all of that time is spent evaluating every transistor of the converter at every time
 point while the loop counts. The profile and what was tried are in `doc/notes/conv-runs.md`.
 
@@ -111,14 +120,16 @@ where this cut stands.
 
 Design benches that CI does not run are listed in `benches/design.toml`; run one with
 `signoff sim benches/design.toml BENCH --corner tt` (for example `en_start`, the EN start-up of
-the whole converter, about 14 CPU minutes).
+the whole converter, about 14 CPU minutes, or `tdc_trim`, the loop's trim law at codes 0, 16 and
+31, about 45 CPU seconds).
 
 Other targets: `make tables`, `make rtl` (the controller's Icarus image), `make -C rtl tb` (the
 RTL self-check), `make -C rtl stat` (cell count: 149 cells of sky130_fd_sc_hd).
 
 ## Repository
 
-`ip/` circuits, `rtl/` controller, `oveflux/` Python (tables, calibration, the conv runs),
+`ip/` circuits, `rtl/` controller, `oveflux/` Python (tables, calibration and trim search, the
+conv runs, the loop-alone trim runs),
 `benches/` ngspice decks and the conv command bench, `tb/` the RTL self-check, `signoff/` the
 configuration, the locked limits' copy and the open items, `tests/` pytest, `cases/`, `faults/`,
 `doc/` block ports, review table (`doc/design_review.rst`) and design notes (`doc/notes/`).

@@ -39,7 +39,7 @@ because the full-scale estimate needs its pulse at every loop crossing.
 | headroom | headroom | saturation margin of the transconductor and ramp mirrors at 2 FS, one operating point | least margin >= 0 |
 | pulse former | tdc_pulse | A-first and B-first widths, pedestal, sign, 200 ns | A/B difference within 10 ps, sign right |
 | loop | tdc | loop delay, shrink per pass (dW), dead zone, rest, latch and release, with pulses sized to each crossing's own loop delay, 5-6 CPU minutes | dW > 0, rest, latch and release |
-| loop drive | tdc_drive | pull-down against pull-up of the shrink pair, one operating point | ratio >= 2 |
+| loop trim | tdc_trim | shrink per pass at trim codes 0, 16 and 31, about 45 CPU seconds | dW at code 16 > 0, mean step > 0 |
 | counter | tdc_count | 13 long and 5 short pulses and a clear, 140 ns | counts 5, 0, 5 |
 
 `benches/tdc_fs.sp` is shorter than `tdc.sp` (2 min 14 s at tt), but its input is fixed at
@@ -47,6 +47,10 @@ because the full-scale estimate needs its pulse at every loop crossing.
 the loop, so `tdc.sp` is used.
 
 ## Results
+
+The tables below were made before the loop gained its trim (doc/notes/tdc-trim.md). The shrink
+no longer comes from a P-weak driver, so `tdc_drive` was replaced by `tdc_trim`, and the loop,
+pulse-former and converter rows were not rerun with the trimmed loop.
 
 Schematic of every block, commit 5c64626, `signoff sim` with `--schematic`, runs of
 06:34-07:08 UTC. `make crossings` at 07:10-07:37 UTC gave exactly the same tables. One

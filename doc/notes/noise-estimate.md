@@ -86,3 +86,8 @@ bench's replica must be changed to this stage before its loop figures apply to i
   is flat (21 nV/rtHz at tt) from 100 kHz to 1 GHz.
 - The NANDs, drivers, shrink pair, counter and the controller are left out, and so is supply
   noise. The RAMP_RST edge starts both ramps, so its jitter cancels.
+
+**Not yet in the estimate.** The loop's shrink edges became RC falls with a trim current
+(tdc-trim.md). Their resistor and DAC noise is not modelled in `benches/noise.sp`, whose loop part
+is still the delay stage's replica. The sign-off run of commit b3c7dec, with the trimmed loop,
+gave the same in_noise_uT as before (61.9 / 75.2 / 53.3 uT), because that part is unchanged.

@@ -81,8 +81,16 @@ stage would more than double it. It is the route that holds the spread.
 ## Attempt 6: the trim on the first cut's delay stages (adopted, short of the spread)
 
 The loop keeps the first cut's stages and gains the trim of tdc-trim.md. The search bench
-(`trim` in `signoff/oveflux.toml`, loop alone, 10 fixed seeds, schematic) ran at tt in a design
-run of this change: dW at the mid code from -544 to +369 ps, 7 of 10 samples negative, sigma
-over mean 2.2, and 1 of 10 samples trimmed into +-5 % of the nominal 33.3 ps. The trim works on a
+(`trim` in `signoff/oveflux.toml`, loop alone, 10 fixed seeds, schematic, sign-off run of commit
+b3c7dec) gave:
+
+| figure | tt | ss_cold |
+|---|---|---|
+| dW without mismatch (a pulse of 0.45 loop delays) | 34.2-34.9 ps | 53.2-57.4 ps |
+| dW at the mid code, 10 samples | -543 to +369 ps, 7 below zero | -958 to +685 ps, 7 below zero |
+| sigma over mean at the mid code | 2.21 | 1.93 |
+| samples within +-5 % after the search | 1 (code 12) | 1 (code 13) |
+
+All the other samples ended at code 0 or 31. The trim works on a
 nominal die and gives the calibration its handle, but it cannot bring these stages' spread into
 range.

@@ -1,5 +1,8 @@
 # Pulse-shrinking loop: the shrink changed sign over sf/fs (design review L3)
 
+The mirrored halves below are still the loop's structure. The designed shrink itself no longer
+comes from DP's P-weakness but from the trim current on half A's RC fall (tdc-trim.md).
+
 ## Failure
 
 The first loops were one NAND-closed chain, as in the paper ("Magnetic-field-to-digital converter

@@ -29,8 +29,10 @@ Design runs of the loop alone with the bias block (schematic, no mismatch, 8 ns 
 | ff_hot | -3.0 | 22.4 | 23.3 | 25.1 | 47.5 | 13.82 |
 
 A code step is 2.1 ps at tt (6.5 % of the mid code's dW), with no larger step at the MSB. At the
-mid code dW follows the first cut's loop (31.8, 52.0 and 23.4 ps), so the corner counts stay
-where they were. `benches/tdc_trim.sp` (design bench, tt, a pulse of 0.45 loop delays) gives
+mid code dW is 1.54 and 0.73 times tt's at ss_cold and ff_hot, against 1.23 and 0.8 for the
+ramps' R x C. The difference is the supply: the DAC current follows VREF/R, while the fall is
+read at about half of VDD (1.62 V at ss_cold, 1.98 V at ff_hot). The first cut's loop sat at
+the same place (31.8, 52.0 and 23.4 ps), so the corner counts stay where they were. `benches/tdc_trim.sp` (design bench, tt, a pulse of 0.45 loop delays) gives
 -1.9, 33.2 and 64.9 ps at codes 0, 16 and 31.
 
 dW at the mid code against the pulse width, same runs:
