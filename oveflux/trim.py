@@ -16,6 +16,7 @@ MID_CODE = 16
 WIDTH_SHARE = 0.45      # the pulse, as a share of the loop delay: the flat middle of the loop
 START_WIDTH = 8e-9      # the first run's pulse, which only measures the loop delay
 OPTIONS = "reltol=3e-5"
+FIXTURE = Path(__file__).resolve().parent.parent / "benches" / "loop_fixture.inc"
 
 
 class TrimError(RuntimeError):
@@ -51,8 +52,7 @@ def deck(header, netlist, vdd, code, width, loop=None, title="trim"):
     The run lasts past LAST_PASS at the given loop delay (s), or 160 ns when it is not known.
     """
     levels = bits(code)
-    sources = "\n".join(
-        f"Vtr{k} tr{k}0 0 {levels[k] * vdd:.4g}\nRtr{k} tr{k}0 trim{k} 1k" for k in range(5))
+    params = " ".join(f"b{k}={levels[k]}" for k in range(5))
     meas = "" if loop is None else "\n".join(
         f"meas tran w{n} trig v(xl.n2) val={vdd / 2:.4g} fall={n} targ v(xl.n2) val={vdd / 2:.4g} rise={n}\n"
         f'echo "width_{n} = $&w{n}"' for n in range(FIRST_PASS, LAST_PASS + 1))
@@ -62,18 +62,9 @@ def deck(header, netlist, vdd, code, width, loop=None, title="trim"):
 .include {netlist}
 Vsup sup 0 {vdd}
 Rsup sup vdd 0.5
-* VREF through 1 kOhm with the pin's decoupling; bias outputs into their blocks' diodes
-Vvr vr 0 0.8
-Rvr vr vref 1k
-XCVR vref 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XB vdd 0 vdd vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc ir_loop rx rx ovf_bias
-XLA ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLCA ib_cmpa ib_cmpa 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLCB ib_cmpb ib_cmpb 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLCS ib_cas ib_cas 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLGM ir_gm ir_gm 0 0 sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XLTD ir_tdc ir_tdc 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-{sources}
+* the bias block and the TRIM pins, at this code
+.include {FIXTURE}
+.param {params}
 * the pulse (active low) from a kit buffer, as the pulse former drives it
 Vp p0 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 {10.1e-9 + width:.6g} 0 {10.2e-9 + width:.6g} {vdd})
 XPD p0 0 0 vdd vdd pulse_n sky130_fd_sc_hd__buf_2

@@ -64,9 +64,12 @@ def test_nominal_header_switches_mismatch_off():
 
 def test_deck_drives_the_code_on_the_pins():
     text = trim.deck("/h.spice", "/n.spice", 1.8, 16, 8.5e-9, loop=19e-9)
-    assert "Vtr4 tr40 0 1.8\n" in text
-    for k in range(4):
-        assert f"Vtr{k} tr{k}0 0 0\n" in text
+    assert ".param b0=0 b1=0 b2=0 b3=0 b4=1\n" in text
+    assert text.index(f".include {trim.FIXTURE}") < text.index(".param b0=")
+    fixture = trim.FIXTURE.read_text()
+    for k in range(5):
+        assert f"Vtr{k} tr{k}0 0 {{b{k}*vdd}}\nRtr{k} tr{k}0 TRIM{k} 1k" in fixture
+    assert ".param b0=1 b1=0 b2=1 b3=0 b4=0\n" in trim.deck("/h.spice", "/n.spice", 1.8, 5, 8.5e-9, loop=19e-9)
     assert "trim0 trim1 trim2 trim3 trim4 ovf_tdc_loop" in text
     assert all(f"width_{n} = $&w{n}" in text for n in range(trim.FIRST_PASS, trim.LAST_PASS + 1))
     assert "tran 0.2n 1.525e-07 0 2n" in text
