@@ -7,11 +7,16 @@
 #   make rtl     the controller's Icarus image for ngspice's d_cosim (build/rtl/ovf_ctrl.vvp)
 #   make layout  the drawn core's GDS from layout/core.py (build/gds/ovf_core.gds)
 #   make crossings  each block's shortest bench at the crossings (outside CI, doc/notes/crossings.md)
+#   make transfer  the model's transfer curve in 1 % FS steps, both ranges, three corners, from the
+#                parameters that the last sign-off run's conv benches wrote (outside CI)
+#   make mismatch  the model over the offset bench's 30 front-end samples at tt and ss_cold (outside CI)
+#   make logic   the controller's bench around the model and its reset test (Icarus)
+#   make flow    the controller through the kit's stock OpenROAD flow, slow and fast corners
 PYTHON ?= python3
 CONFIG := signoff/oveflux.toml
 CORE_CONFIG := signoff/oveflux_core.toml
 
-.PHONY: all setup run check test signoff tables rtl layout crossings clean
+.PHONY: all setup run check test signoff tables rtl layout crossings transfer mismatch logic flow clean
 
 all: rtl layout
 
@@ -49,6 +54,18 @@ crossings:
 	    || echo "---- $$bench: signoff sim exit $$?"; \
 	done
 	$(PYTHON) benches/crossings.py
+
+transfer: setup
+	$(PYTHON) model/records.py transfer
+
+mismatch: setup
+	$(PYTHON) model/records.py mismatch
+
+logic: setup
+	$(PYTHON) benches/logic.py
+
+flow: setup
+	$(PYTHON) benches/flow.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -18,7 +18,7 @@ if [ ${#need_apt[@]} -gt 0 ]; then
 fi
 
 # PyPI packages that the project imports
-for pkg in pytest gdstk; do
+for pkg in pytest gdstk numpy matplotlib; do
   if ! python3 -c "import $pkg" 2>/dev/null; then
     echo "setup: installing $pkg"
     python3 -m pip install -q "$pkg"

@@ -1,44 +1,41 @@
-* amp_dc: ovf_amp's DC figures: supply_ua, cm_out (gain 1) and cm_out_g10, gain_g1 and gain_g10
-* (over +-full scale at the sensor), the gates' on-resistance in place over the sensor's CM range
-* (ron_in_*, ron_sw_*, Ohm) and the least saturation margin |VDS|-|VDSAT| of every device kind at
-* both gains and both ends of the CM range (sat_margin_min_mv).
-* Sensor: 10 mV/mT differential source at CM 0.9 V behind 2 kOhm a side (plain resistors: the
-* sensor is a bench model). Load: the transconductor's input pair, nfet_01v8_lvt 20 um x 2 um,
-* sources on two 10 uA sinks joined by R_deg (77 kOhm, res_high_po), drains on VDD.
-* VRC: 0.8 V through the 20 kOhm / 4 pF VREF branch. IB: 5 uA from VDD.
-* Run time at tt: 3.0 s (one thread).
+* Amplifier DC figures
+* CPU at tt: 3.0 s
+
+* sensor, 2 kOhm a side
 vdd vdd 0 {vdd}
 vcm scm 0 0.9
 vdif sdp scm 0
 edn sdn scm sdp scm -1
 rsp sdp inp 2k
 rsn sdn inn 2k
+* VRC branch and bias
 vref vref 0 0.8
 rvrc vref vrc 20k
 cvrc vrc 0 4p
 .param ib_amp = 5u
 ib vdd ib {ib_amp}
+* RANGE and amplifier
 vrng rng0 0 0
 rrng rng0 rng 1k
-xdut vdd 0 inp inn outp outn vrc rng ib ovf_amp
-* load: the transconductor's pair
+xdut vdd 0 inp inn outp outn vrc rng ib vdd ovf_amp
+* transconductor pair load
 xlp vdd outp lsp 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xln vdd outn lsn 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrd1 lsp lsc 0 sky130_fd_pr__res_high_po_0p35 l=38.5
 xrd2 lsc lsn 0 sky130_fd_pr__res_high_po_0p35 l=38.5
 ilp lsp 0 10u
 iln lsn 0 10u
-* offsets of tenths of a mV on 1 V nodes: a tight Newton tolerance
+* tight tolerance for tenths of a mV on 1 V nodes
 .options reltol=1e-6 vntol=1e-9
 .control
 set num_threads=1
 op
-* supply current of the amplifier alone (IB's 5 uA included): VDD's current less the 20 uA that the
-* transconductor pair's two sinks draw through it
+* supply current less the load pair's 20 uA
 let idd = -i(vdd)
 let iamp = idd - 20u
 let iamp_ua = 1e6*iamp
 echo "supply_ua = $&iamp_ua"
+* operating point
 let cm = (v(outp)+v(outn))/2
 let gm1 = @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[gm]
 let id1 = @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -59,7 +56,8 @@ let vvcm = v(xdut.vcm)
 let vcms = v(xdut.cms)
 let vctail = v(xdut.ctail)
 echo "nodes (V): VGA $&vga TAIL $&vtail N1A $&vn1 VCM $&vvcm CMS $&vcms CTAIL $&vctail"
-* the sensor's differential voltage is 2*vdif: full scale is +-100 mV (gain 1), +-10 mV (gain 10)
+* gain at +-full scale
+* The sensor's differential voltage is 2*vdif.
 dc vdif -0.05 0.05 0.005
 let vo = v(outp)-v(outn)
 let vin = v(sdp)-v(sdn)
@@ -78,8 +76,7 @@ echo "gain_g10 = $&gain_g10"
 op
 let cm10 = (v(outp)+v(outn))/2
 echo "cm_out_g10 = $&cm10"
-* on-resistance of the gates in place over the sensor CM range (0.8-1.0 V): 1/(gds_n + gds_p) of
-* each gate's two devices (the gates carry almost no DC current)
+* gate on-resistance over the sensor CM
 save all @m.xdut.xginan.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xginap.msky130_fd_pr__pfet_01v8_lvt[gds]
 + @m.xdut.xg10an.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xg10ap.msky130_fd_pr__pfet_01v8_lvt[gds]
 + @m.xdut.xg1an.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xg1ap.msky130_fd_pr__pfet_01v8_lvt[gds]
@@ -101,7 +98,7 @@ let rmax_in = vecmax(ron_in)
 let rmax_1 = vecmax(ron_1)
 echo "ron_in_g1_ohm = $&rmax_in"
 echo "ron_sw_g1_ohm = $&rmax_1"
-* headroom: |VDS| - |VDSAT| of every kind of device at both gains and both ends of the sensor CM
+* saturation margins
 set mminv = 10000
 foreach gsel 0 1
   if $gsel = 1

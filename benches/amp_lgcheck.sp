@@ -1,14 +1,10 @@
-* amp_lgcheck: known-answer test of the loop-gain method of benches/loopgain.sp (no kit devices).
-* A single loop: VCCS gm = 1 mS pulling node x (ro 100k || 1 pF), a series Rs = 500 Ohm to y
-* (1 pF), R1 = 10k to node in (R2 = 10k || 2 pF), in controlling the VCCS. Its return ratio is
-* known in closed form: T = gm*Zx * Zy/(Rs+Zy) * Zin/(R1+Zin), Zin = R2||Cin, Zy = Cl||(R1+Zin),
-* Zx = ro||Cx||(Rs+Zy). The deck measures it as loopgain.sp does (floating current across Rs, then
-* a current into y, T = (Tv*Ti-1)/(Tv+Ti+2)) and prints the worst relative error over 1 kHz-1 GHz
-* and both phase margins. A swapped injection, a wrong Rs or a sign slip gives errors of order 1.
-* Run time at tt: 0.1 s (one thread).
-* no supply in this check: the corner's {vdd} only biases a lone resistor
+* Loop-gain method check
+* CPU at tt: 0.1 s
+
+* No supply: the corner's {vdd} only biases a lone resistor.
 vdd vdd 0 {vdd}
 rvdd vdd 0 1meg
+* test loop
 .subckt lgloop x y in
 g1 x 0 in 0 1m
 ro x 0 100k
@@ -18,6 +14,7 @@ r2 in 0 10k
 cin in 0 2p
 cl y 0 1p
 .ends
+* loop broken at Rs
 xb xb yb inb lgloop
 rsb xb yb 500
 isb xb yb dc 0 ac 0
@@ -46,6 +43,7 @@ let ta = 1m*zx*zy/(500 + zy)*zin/(10k + zin)
 let rel = mag(tm - ta)/mag(ta)
 let errmax = vecmax(rel)
 echo "lg_method_err = $&errmax"
+* phase margins
 let tadb = db(ta)
 let tmdb = db(tm)
 let taph = 180 + cph(ta)*180/pi

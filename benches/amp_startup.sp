@@ -1,9 +1,7 @@
-* amp_startup: ovf_amp from a dead start. VDD and IB ramp from 0 in 1 us (the bias block's own
-* start-up is its bench's business), field at +0.5 mT (5 mV differential), RANGE low then high
-* at 30 us. Shows that no false operating point holds the outputs (a low output CM starves the
-* pair's tail in gain 1: doc/notes/amp-cm-latch.md).
-* Fixture as benches/amp_dc.sp.
-* Run time at tt: 1.6 s (one thread).
+* Amplifier dead start
+* CPU at tt: 1.6 s
+
+* fixture as benches/amp_dc.sp, ramped from 0
 vdd vdd 0 pwl(0 0 1u {vdd})
 vcm scm 0 0.9
 vsd sdp scm dc 5m
@@ -16,7 +14,7 @@ cvrc vrc 0 4p
 ib vdd ib pwl(0 0 1u {ib_amp})
 vrng rng0 0 pwl(0 0 30u 0 30.001u {vdd})
 rrng rng0 rng 1k
-xdut vdd 0 inp inn outp outn vrc rng ib ovf_amp
+xdut vdd 0 inp inn outp outn vrc rng ib vdd ovf_amp
 xlp vdd outp lsp 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xln vdd outn lsn 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrd1 lsp lsc 0 sky130_fd_pr__res_high_po_0p35 l=38.5
@@ -27,6 +25,7 @@ iln lsn 0 pwl(0 0 1u 10u)
 .control
 set num_threads=1
 tran 10n 60u 0 20n uic
+* CM and gain on each range
 let vo = v(outp)-v(outn)
 let cmo = (v(outp)+v(outn))/2
 meas tran cm1 find cmo at=29u
@@ -39,6 +38,7 @@ echo "startup_cm_g1 = $&cm1"
 echo "startup_gain_g1 = $&g1"
 echo "startup_cm_g10 = $&cm10"
 echo "startup_gain_g10 = $&g10"
+* CM rise time
 let t5 = -1
 meas tran t5 when cmo=0.98 rise=1
 if t5 > 0

@@ -1,7 +1,7 @@
-* amp_sweep: the amplifier's sizing points beyond build/tables (which stop at L = 2 um).
-* pfet_01v8_lvt W=16 (2 fingers) at L=4 and 8, |VDS| = 0.6 V: VSG, gm/ID and VDSAT at 2.5 uA (the
-* load half's current, 0.156 uA/um). Printed: vsg_l8, gmid_l8, vdsat_l8 (and _l4).
-* Run time at tt: 0.9 s (one thread).
+* Load device sizing points
+* CPU at tt: 0.9 s
+
+* pfet_01v8_lvt W=16 at L=4 and L=8
 vsp sp 0 {vdd}
 vsg sp gp 0.7
 vdp0 dp0 0 {vdd-0.6}
@@ -20,6 +20,7 @@ let g1 = @m.xp1.msky130_fd_pr__pfet_01v8_lvt[gm]/i1
 let d0 = abs(@m.xp0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let d1 = abs(@m.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let vsgx = v(sp)-v(gp)
+* figures at 2.5 uA
 let vs4 = -1
 let vs8 = -1
 meas dc vs4 find vsgx when i0=2.5u

@@ -1,5 +1,5 @@
-* The bias block's loads, as its blocks present them: an NMOS diode on each output, with a 0 V
-* ammeter in series (VM_*). Nets: ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc ir_loop.
+* Bias block loads
+* NMOS diodes behind 0 V ammeters
 VM_AMP ib_amp l_amp 0
 XL_AMP l_amp l_amp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VM_CMPA ib_cmpa l_cmpa 0

@@ -1,17 +1,19 @@
-* bias_loop: loop gain of the VREF/R loop (OTA, follower NR, R_B) by voltage injection at the
-* OTA's sensing gate (RXS), where the loop's impedance ratio is that of a gate: T = -v(rxf)/v(rxs).
-* Prints pm_bias (deg) and the unity-gain frequency. Run time at tt: under 2 s.
+* Bias VREF/R loop gain
+* CPU at tt: under 2 s
+
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vref vref_pin 0 0.8
 Rref vref_pin vref 20k
 Xcr vref 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=45
 Xb vdd 0 en vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc ir_loop rxf rxs ovf_bias
+* injection at the sensing gate
 Vinj rxs rxf dc 0 ac 1
 .include benches/bias_loads.inc
 .control
 set num_threads=1
 ac dec 40 1k 10g
+* return ratio and margin
 let t = -v(rxf)/v(rxs)
 let tmag = abs(t)
 let tph = cph(t)*180/pi

@@ -1,29 +1,26 @@
-* comp_mc: offset and delay of both comparators on the real bias block, for mismatch runs
-* (signoff sim ... --samples 30). Each comparator sees its own ramp (a 40 mV/ns source through
-* 1 kOhm into 1 pF, about the full-scale ramp at tt) and its own VREF branch. Prints each
-* comparator's DC offset (trip point of a slow DC sweep less 0.8 V), its delay past the ramp's
-* VREF crossing, the part of that delay not explained by the offset (dyn = dly - vos/slope),
-* and the differences between the two comparators. Run time about 4 min a sample at tt (one
-* thread; the two fine DC sweeps take most of it): 30 samples took 59 min with -j 2.
+* Comparator offset and delay, mismatch
+* CPU at tt: about 4 min a sample
+
 .param slope=0.04
+* reference
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vref vref_pin 0 0.8
 Rref vref_pin vref 1k
 Cref vref 0 2p
 Xb vdd 0 en vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc ir_loop rx rx ovf_bias
-* the bias block's other loads: NMOS diodes as in the blocks they feed
+* other bias loads
 Xda ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdc ib_cas ib_cas 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdl ir_loop ir_loop 0 0 sky130_fd_pr__nfet_01v8 w=25.6 l=6.4 ad=7.42 as=7.42 pd=51.78 ps=51.78
 Xdg ir_gm ir_gm 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdt ir_tdc ir_tdc 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* VREF branches: 20 kOhm res_high_po and 4 pF MIM each
+* VREF branches
 Xra vref vra 0 sky130_fd_pr__res_high_po_0p35 l=20
 Xca vra 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=45
 Xrb vref vrb 0 sky130_fd_pr__res_high_po_0p35 l=20
 Xcb vrb 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=45
-* ramps: DC level for the offset sweep, a PWL ramp for the delay
+* ramps: DC for the offset, PWL for the delay
 Vpa pa 0 dc 0.8 pwl(0 0 20n 0 60n {40n*slope/1n})
 Vpb pb 0 dc 0.8 pwl(0 0 20n 0 60n {40n*slope/1n})
 Rpa pa rampa 1k
@@ -32,7 +29,7 @@ Cpa rampa 0 1p
 Cpb rampb 0 1p
 XCA vdd 0 rampa vra ca ib_cmpa ovf_comp
 XCB vdd 0 rampb vrb cb ib_cmpb ovf_comp
-* the pulse former's load on each output
+* pulse former's load
 XLPA cal ca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XLNA cal ca 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLPB cbl cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -42,10 +39,12 @@ Clb cb 0 5f
 .save v(vdd) v(rampa) v(rampb) v(ca) v(cb)
 .control
 set num_threads=1
+* DC trip points
 dc vpa 0.74 0.86 0.00005
 meas dc vta when v(ca)=0.9 cross=1
 dc vpb 0.74 0.86 0.00005
 meas dc vtb when v(cb)=0.9 cross=1
+* delay past VREF
 tran 5p 60n
 meas tran xa when v(rampa)=0.8 rise=1
 meas tran xb when v(rampb)=0.8 rise=1
@@ -53,6 +52,7 @@ meas tran ta when v(ca)={vdd/2} rise=1
 meas tran tb when v(cb)={vdd/2} rise=1
 meas tran sa1 when v(rampa)=0.75 rise=1
 meas tran sa2 when v(rampa)=0.85 rise=1
+* figures
 let vos_a_mv = (dc1.vta - 0.8)*1e3
 let vos_b_mv = (dc2.vtb - 0.8)*1e3
 let slope_mv_ps = 0.1/(sa2 - sa1)*1e-9

@@ -4,13 +4,17 @@
 # 24 runs sharing 8 cores): conv10 93 / 97 / 84 core-minutes at tt / ss_cold / ff_hot, conv1
 # 92 / 93 / 84. A field alone takes 3-10 CPU minutes at tt.
 import argparse
+import concurrent.futures as cf
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from oveflux import conv  # noqa: E402
+import conv_run  # noqa: E402
+import model_blocks  # noqa: E402
+from oveflux import calibrate, conv, model, modelfit  # noqa: E402
 
 
 def main():
@@ -27,21 +31,48 @@ def main():
                     help="no whole-frame run for power (the power row is conv10's)")
     ap.add_argument("--power-at", default="tt",
                     help="the corner at which the +FS run lasts a whole frame for power (default tt)")
+    ap.add_argument("--no-model", action="store_true",
+                    help="no block benches and no model (a design run)")
     ap.add_argument("--options", default=None,
-                    help="ngspice .options for a design run (default: oveflux.conv.SPICE_OPTIONS)")
+                    help="ngspice .options for a design run (default: conv_run.SPICE_OPTIONS)")
     args = ap.parse_args()
     try:
-        fields = conv.FIELDS_FS if args.fields is None else tuple(
+        fields = conv_run.FIELDS_FS if args.fields is None else tuple(
             float(f) for f in args.fields.split(","))
         corner = os.environ.get("SIGNOFF_CORNER")
         over = args.over if corner == args.over_at else None
         power = not args.no_power and corner == args.power_at
         if over is not None:
             fields = fields + (over, -over)
-        codes, seconds, pwr = conv.convert(args.range, fields=fields, workers=args.workers,
-                                            options=args.options, power=power)
-        fig = conv.figures({f: c for f, c in codes.items() if abs(f) <= 1.0}) \
-            if args.fields is None else None
+        with_model = args.fields is None and not args.no_model
+        with cf.ThreadPoolExecutor(max_workers=1) as side:
+            # the model's block benches run beside the conversions, at the same corner
+            blocks = side.submit(
+                model_blocks.extract, Path(os.environ["SIGNOFF_DIR"]) / "model",
+                os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd().resolve(),
+                float(os.environ["SIGNOFF_VDD"]), args.range, workers=2) if with_model else None
+            codes, seconds, pwr = conv_run.convert(args.range, fields=fields, workers=args.workers,
+                                                   options=args.options, power=power)
+            fig = conv.figures({f: c for f, c in codes.items() if abs(f) <= 1.0}) \
+                if args.fields is None else None
+            params = mfigs = None
+            if blocks is not None:
+                try:
+                    params, mfigs = blocks.result()
+                except modelfit.FitError as exc:
+                    # no model_err_pct: its row reads as not measured
+                    print(f"conv{args.range}: model parameters: {exc}", file=sys.stderr)
+        model_codes = None
+        if params is not None:
+            work = Path(os.environ["SIGNOFF_DIR"]) / "model"
+            work.mkdir(parents=True, exist_ok=True)
+            model_blocks.write_params(work / "model.params", params,
+                                      f"block benches of conv{args.range} at {corner}")
+            model_fields = sorted(f for f in codes if abs(f) <= 1.0)
+            fs = conv.FULL_SCALE_MT[args.range]
+            got = model.run_model(params, 1 if args.range == 1 else 0,
+                                  [f * fs for f in model_fields], work / "icarus")
+            model_codes = dict(zip(model_fields, got))
     except Exception as exc:  # any failure is a failed bench, never a figure
         print(f"conv{args.range}: {exc}", file=sys.stderr)
         return 1
@@ -51,7 +82,21 @@ def main():
         print(f"code_{tag} = {codes[f]}")
         print(f"secs_{tag} = {wall:.1f}")
         print(f"cpu_{tag} = {cpu:.1f}")
-    print(f"cpu_min = {sum(cpu for _, cpu in seconds.values()) / 60:.2f}")
+    conv_cpu = sum(cpu for _, cpu in seconds.values()) / 60
+    model_cpu = mfigs["cpu_min"] if mfigs else 0.0
+    print(f"conv_cpu_min = {conv_cpu:.2f}")
+    print(f"model_cpu_min = {model_cpu:.2f}")
+    print(f"cpu_min = {conv_cpu + model_cpu:.2f}")
+    if params is not None:
+        for name in model_blocks.PARAMS:
+            print(f"model_{name} = {params[name]:.6g}")
+        for name, value in mfigs.items():
+            if name != "cpu_min":
+                print(f"model_fit_{name} = {value:.6g}")
+    if model_codes is not None:
+        for f in sorted(model_codes):
+            tag = f"{f:+.2f}".replace("+", "p").replace("-", "m").replace(".", "_")
+            print(f"model_code_{tag} = {model_codes[f]}")
     if over is not None:
         for f in (over, -over):
             print(f"over_code = {abs(codes[f])}")
@@ -60,9 +105,17 @@ def main():
     for v in fig["fs_code"]:
         print(f"fs_code = {v:g}")
     print(f"function_ok = {fig['function_ok']}")
+    # the count's step from 0.75 to 1 FS against its step from 0.5 to 0.75 FS, each sign
+    for sign, name in ((1, "pos"), (-1, "neg")):
+        c = {f: abs(codes[sign * f]) for f in (0.5, 0.75, 1.0)}
+        if c[0.75] != c[0.5]:
+            print(f"top_step_ratio_{name} = {(c[1.0] - c[0.75]) / (c[0.75] - c[0.5]):.4f}")
     print(f"cal_err_pct = {fig['cal_err_pct']:.4f}")
     if pwr is not None:
         print(f"power_mw = {pwr:.5f}")
+    if model_codes is not None:
+        transistor = {f: c for f, c in codes.items() if abs(f) <= 1.0}
+        print(f"model_err_pct = {calibrate.model_error_pct(transistor, model_codes):.4f}")
     return 0
 
 

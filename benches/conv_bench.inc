@@ -1,7 +1,6 @@
-* The conv benches' test fixture around ovf_top (parameters vdiff and range_level from the deck).
-* Supply through 0.5 Ohm; sensor model: 10 mV/mT differential about 0.9 V behind 2 kOhm a side;
-* VREF 0.8 V through 1 kOhm; CLK 1 MHz with 1 ns edges through 50 Ohm; EN, RANGE and TRIM through
-* 1 kOhm.
+* Conv bench fixture
+* vdiff and range_level come from the deck
+* supply, sensor, VREF and pins
 Vsup sup 0 {vdd}
 Rsup sup vdd 0.5
 Vsp sp 0 {0.9 + vdiff/2}
@@ -16,7 +15,7 @@ Ven en0 0 {vdd}
 Ren en0 en 1k
 Vrg rg0 0 {range_level}
 Rrg rg0 range 1k
-* TRIM[4:0] held at the mid code 16 (10000) by the host, through 1 kOhm
+* TRIM at the mid code 16
 Vtr4 tr40 0 {vdd}
 Rtr4 tr40 trim4 1k
 Rtr0 0 trim0 1k
@@ -25,7 +24,7 @@ Rtr2 0 trim2 1k
 Rtr3 0 trim3 1k
 XTOP vdd 0 inp inn vref clk en range trim0 trim1 trim2 trim3 trim4
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 valid ovf_top
-* each output pin loaded as by a kit flip-flop's input and 50 um of wire
+* output pin loads
 C0 count0 0 10f
 C1 count1 0 10f
 C2 count2 0 10f

@@ -1,16 +1,17 @@
-* core_offset: systematic offset of the drawn core
-* 0.33 CPU minutes at tt (20 s for both transients on the extracted core, one thread)
-* crossing-time differences of a few ps need the tighter tolerance
+* Drawn core systematic offset
+* CPU at tt: 0.33 min
+
+* tight tolerance for crossing differences of a few ps
 .options reltol=1e-4
 .param iu=10u x=0.005
 Vdd vdd 0 {vdd}
 
-* bias currents as ovf_bias gives them (5 uA into each NMOS diode)
+* bias currents, 5 uA each
 Iibc vdd ibc 5u
 Iiba vdd iba 5u
 Iibb vdd ibb 5u
 
-* VREF pin and each comparator's own branch (as in ovf_analog)
+* VREF pin and branches
 Vref vref_pin 0 0.8
 Rref vref_pin vref 1k
 Cref vref 0 2p
@@ -19,15 +20,16 @@ Xca vra 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=45
 Xrb vref vrb 0 sky130_fd_pr__res_high_po_0p35 l=20
 Xcb vrb 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=45
 
-* transconductor outputs: its 10 uA sinks split by x = di/I
+* transconductor outputs, split by x
 Idp dp 0 {iu*(1+x)}
 Idn dn 0 {iu*(1-x)}
 
+* reset and core
 Vrst rst0 0 pulse({vdd} 0 20n 100p 100p 1u 2u)
 Rrst rst0 rst 50
 Xc vdd 0 dp dn rst vra vrb ibc iba ibb ca cb ovf_core
 
-* pulse former's inputs: a small CMOS gate and 5 fF of wire on each output
+* pulse former's load
 XLPA cal ca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XLNA cal ca 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLPB cbl cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -60,7 +62,7 @@ let dt1 = tran1.dt1
 let ta1 = tran1.ta1
 let tb1 = tran1.tb1
 
-* zero crossing of tB - tA in x, on the 10 mT range (x = 0.1 at full scale)
+* zero crossing in x (x = 0.1 at 10 mT full scale)
 let x0 = 0.005 - dt1*(-0.01)/(dt2 - dt1)
 let offset = x0/0.1*10
 let t_ns = (ta1 + tb1)/2*1e9 - 20

@@ -1,17 +1,7 @@
 ctrl_demo: the controller RTL in ngspice (d_cosim, Icarus) behind kit cells, five frames
-* Run: make -C rtl, then signoff sim dev/<config>.toml ctrl_demo --corner tt (config lists
-* ovf_ctrl_x = ip/ctrl_cosim.sp). Stands in for the analog side with kit buffers driven from
-* sources through 50 Ohm: a burst of 25 pulses on Q2 per frame (100 MHz, 0.2 ns edges, Q2 low at
-* the end), Q1 = 1, Q0 = 0, so the magnitude is 25*8 + 2 = 202 (no falling edge of Q2 missed).
-* CLK rises at 0.5 us + k us; EN rises at 3.2 us and is released two edges later (4.5 us), so
-* frame n, cycle k starts at 4.5 + 50n + k us. Frames 0 and 1 give no VALID. Expected:
-*   frame 2 (latch 122.5 us): SIGN = 1                 -> count_f2 = 202
-*   frame 3 (latch 172.5 us): SIGN = 0                 -> count_f3 = -202
-*   frame 4 (latch 222.5 us): SIGN = 0, LOOP_ACT high  -> count_f4 = -511 (over range)
-* Prints count_f2..4, valid_pulses (3), valid_early_v (max of VALID before frame 2, ~0 V),
-* first_valid_us (122.5) and valid_seen = 1.
-* Measured run time at tt: see doc/notes/ctrl-cosim.md.
+* CPU at tt: 62 s
 
+* controller image
 .model ovf_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ovf_ctrl.vvp"]
 + delay=100p
 
@@ -19,7 +9,7 @@ vdd vdd 0 {vdd}
 xctrl vdd 0 clk en rng q0 q1 q2 sign lact en_a rng_a rrst tdc_en cclr
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 valid ovf_ctrl_x
 
-* ---- bench pins: CLK, EN, RANGE through 50 Ohm, 1 ns edges ----
+* ---- CLK, EN and RANGE
 vclk sclk 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 rclk sclk clk 50
 ven sen 0 pwl(0 0 3.2u 0 3.201u {vdd})
@@ -27,7 +17,8 @@ ren sen en 50
 vrng srng 0 0
 rrng srng rng 50
 
-* ---- analog stand-in: kit buffers (as the analog side's flops would) drive Q0..Q2, SIGN, LOOP_ACT
+* ---- analog stand-in
+* Q2: 25 pulses a frame, ending low
 vq2 sq2 0 pwl(
 + 0 0 2n 0 2.2n {vdd} 7n {vdd} 7.2n 0 12n 0 12.2n {vdd} 17n {vdd} 17.2n 0
 + 22n 0 22.2n {vdd} 27n {vdd} 27.2n 0 32n 0 32.2n {vdd} 37n {vdd} 37.2n 0
@@ -44,20 +35,21 @@ vq2 sq2 0 pwl(
 + 242n 0 242.2n {vdd} 247n {vdd} 247.2n 0 50u 0) r=0 td=7.5u
 rq2 sq2 iq2 50
 xq2 iq2 0 0 vdd vdd q2 sky130_fd_sc_hd__buf_2
+* Q1 high, Q0 low
 vq1 iq1 0 {vdd}
 xq1 iq1 0 0 vdd vdd q1 sky130_fd_sc_hd__buf_2
 vq0 iq0 0 0
 xq0 iq0 0 0 vdd vdd q0 sky130_fd_sc_hd__buf_2
-* SIGN high until 140 us, then low
+* SIGN low from 140 us
 vsign ssign 0 pwl(0 {vdd} 140u {vdd} 140.001u 0)
 rsign ssign isign 50
 xsign isign 0 0 vdd vdd sign sky130_fd_sc_hd__buf_2
-* LOOP_ACT high 200..224 us (frame 4's loop stays latched past cycle 17)
+* LOOP_ACT high from 200 us (frame 4 over range)
 vlact slact 0 pwl(0 0 200u 0 200.001u {vdd})
 rlact slact ilact 50
 xlact ilact 0 0 vdd vdd lact sky130_fd_sc_hd__buf_2
 
-* ---- loads: each control drives a kit input (its next stage) and 5 fF of wire; outputs 20 fF ----
+* ---- loads
 xl1 en_a   0 0 vdd vdd l1 sky130_fd_sc_hd__inv_2
 xl2 rng_a  0 0 vdd vdd l2 sky130_fd_sc_hd__inv_2
 xl3 rrst   0 0 vdd vdd l3 sky130_fd_sc_hd__inv_2
@@ -85,7 +77,7 @@ cov valid 0 20f
 set num_threads=1
 tran 10n 224u
 let vth = 0.5*v(vdd)[0]
-* VALID: three pulses (frames 2..4), none in frames 0 and 1; every meas is checked fresh
+* VALID pulses
 let nvalid = 0
 foreach r 1 2 3
   let tv = -1
@@ -109,7 +101,7 @@ if tv gt 0
 else
   echo "valid_seen = 0"
 end
-* COUNT decoded from the 10 output levels 0.5 us after each VALID rise
+* COUNT at each VALID
 foreach r 1 2 3
   let tv = -1
   meas tran tv when v(valid)=$&vth rise=$r

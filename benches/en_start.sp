@@ -1,14 +1,6 @@
-* en_start: EN start-up of the whole converter, zero field
-*
-* Supply, VREF and sensor rise over the first microsecond, and EN rises at 2.2 us through its
-* 1 kOhm bench source. The controller starts from its own reset, not from the conv benches'
-* +ovf_running state, so its release passes the synchroniser at the CLK edges of 2.5 and 3.5 us.
-* Frame k then starts at 3.5 + 50k us with TDC_EN high from 4.5 + 50k to 20.5 + 50k us, and frame
-* 2 gives the first VALID at 121.5 us (10 mT range).
-* Each falling edge of PULSE_N at VDD/2 is counted inside the counting windows (TDC_EN above
-* VDD/2) or outside them, and every window must hold exactly one, its own conversion pulse
-* (extra_in = 0). pulse_min_in_v and pulse_min_out_v catch dips that stop short of VDD/2.
-* Run time at tt: 13.5 CPU minutes (one thread).
+* EN start-up, whole converter
+* CPU at tt: 13.5 min
+
 .include ip/core.sp
 .include ip/analog.sp
 .include ip/ctrl_cosim.sp
@@ -32,7 +24,7 @@ Ven en0 0 pwl(0 0 2.2u 0 2.201u {vdd})
 Ren en0 en 1k
 Vrg rg0 0 0
 Rrg rg0 range 1k
-* TRIM[4:0] held at the mid code 16 (10000) by the host, through 1 kOhm
+* TRIM at the mid code 16
 Vtr4 tr40 0 {vdd}
 Rtr4 tr40 trim4 1k
 Rtr0 0 trim0 1k
@@ -41,7 +33,7 @@ Rtr2 0 trim2 1k
 Rtr3 0 trim3 1k
 XTOP vdd 0 inp inn vref clk en range trim0 trim1 trim2 trim3 trim4
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 valid ovf_top
-* output pins: a kit flop's input and 50 um of wire each
+* output pin loads
 C0 count0 0 10f
 C1 count1 0 10f
 C2 count2 0 10f
@@ -59,7 +51,7 @@ set num_threads=1
 save vdd xtop.xan.pulse_n xtop.tdc_en xtop.en_a xtop.ramp_rst valid
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9
 tran 1n 122.2u 0 2n
-* the saved nets only, for a second look at the edges
+* saved nets for a second look
 write en_start.raw
 
 * ---- PULSE_N falling edges, each classed by TDC_EN and frame
@@ -69,7 +61,7 @@ let n = length(p)
 let phi = p gt vh
 let fall = (phi[0,n-2] - phi[1,n-1]) gt 0.5
 let tw = time[1,n-1]
-* a level is read only once the supply ramp has ended (1 us)
+* levels only after the 1 us supply ramp
 let sup = tw gt 1.05u
 let enw = sup*(v(xtop.tdc_en)[1,n-1] gt vh[1,n-1])
 let f_in = fall*enw
@@ -97,7 +89,7 @@ echo "falls_in_f2 = $&falls_in_f2"
 echo "falls_out = $&falls_out"
 echo "extra_in = $&extra_in"
 
-* ---- each frame's conversion pulse: the first fall after its RAMP_RST release, width at VDD/2
+* ---- each frame's conversion pulse
 let vhalf = vh[n-1]
 let cmask = 0*tw
 let k = 0
@@ -119,12 +111,12 @@ while k < 3
   let k = k + 1
 end
 
-* lowest PULSE_N inside the windows away from the conversion pulses (0.5 ns either side)
+* lowest PULSE_N away from the pulses
 let quiet = enw*(1 - cmask)
 let pq = p[1,n-1]*quiet + 10*(1 - quiet)
 let pulse_min_in_v = minimum(pq)
 echo "pulse_min_in_v = $&pulse_min_in_v"
-* and outside them, with the supply up
+* and outside the windows
 let idle = sup*(1 - enw)
 let pq = p[1,n-1]*idle + 10*(1 - idle)
 let pulse_min_out_v = minimum(pq)

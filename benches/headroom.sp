@@ -1,9 +1,7 @@
-* headroom: saturation margin (|VDS| - |VDSAT|, mV) of every device in the transconductor and
-* the ramp mirrors at +-2 full scale, with the ramps held at 0.9 V (above VREF,
-* the top of their useful swing). One operating point at +2 FS: side A then carries I+2di and side B
-* I-2di, and each figure is the lesser of the two sides, so -2 FS is the mirror image. Design bench; run with --schematic (it reads device
-* parameters by name). Prints the least margin of each stack and of all (min_margin_mv), and
-* the output unit's gm/ID and VDSAT, DP and VCP.
+* Transconductor and ramp mirror headroom
+
+* Run with --schematic: the deck reads device parameters by name.
+* reference and loads
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vref vref_pin 0 0.8
@@ -14,10 +12,11 @@ Xdt ib_cas ib_cas 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.5
 Xdl ir_loop ir_loop 0 0 sky130_fd_pr__nfet_01v8 w=25.6 l=6.4 ad=7.42 as=7.42 pd=51.78 ps=51.78
 Xdca ib_cmpa ib_cmpa 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdcb ib_cmpb ib_cmpb 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* the amplifier's output CM (1.04 V at every corner in benches/amp_dc.sp) +- the input
+* inputs at the amplifier CM, +2 FS
 Vip ip 0 1.14
 Vin in 0 0.94
 Xg vdd 0 ip in dp dn ir_gm ovf_gm
+* ramps held at 0.9 V
 Vra ra 0 0.9
 Vrb rb 0 0.9
 Vrst rst 0 0
@@ -25,6 +24,7 @@ Xr vdd 0 dp dn ra rb rst ir_tdc ovf_ramp
 .control
 set num_threads=1
 op
+* margins of each device
   let mg = vector(12)
   let mg[0] = (abs(@m.xg.xmp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xg.xmp.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
   let mg[1] = (abs(@m.xg.xmn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xg.xmn.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
@@ -38,6 +38,7 @@ op
   let mg[9] = (abs(@m.xr.xmb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
   let mg[10] = (abs(@m.xr.xca1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr.xca1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
   let mg[11] = (abs(@m.xr.xcb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr.xcb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+* least margin of each stack
   let g_pair = (mg[0] + mg[1] - abs(mg[0] - mg[1]))/2
   echo "pair_mv = $&g_pair"
   let g_sink = (mg[2] + mg[3] - abs(mg[2] - mg[3]))/2
@@ -50,6 +51,7 @@ op
   echo "mirror_out_mv = $&g_mirror_out"
   let g_casc_out = (mg[10] + mg[11] - abs(mg[10] - mg[11]))/2
   echo "casc_out_mv = $&g_casc_out"
+* output unit and nodes
   let gmid_unit = @m.xr.xma1.msky130_fd_pr__pfet_01v8_lvt[gm]/abs(@m.xr.xma1.msky130_fd_pr__pfet_01v8_lvt[id])
   echo "gmid_unit = $&gmid_unit"
   let vdsat_unit_mv = abs(@m.xr.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000

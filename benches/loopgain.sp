@@ -1,34 +1,7 @@
 * Amplifier loop gain, differential and CMFB
-* Run time at tt: about 1 CPU second for both gains.
-*
-* Method: double injection (Middlebrook; Tian's two-run form) at the amplifier's outputs, where
-* both global loops pass: each output leaves the second stage through a series poly resistor RO
-* (xdut.xroa, xdut.xrob, about 510 Ohm) and nothing else joins the stage to its loads, while the
-* Miller branch stays on the stage side (a local loop inside the forward path).
-*  - voltage injection: a floating current source Is across RO (stage side xdut.oa -> port OUTP) is
-*    the Norton form of a series source Is*RO at RO's port end, RO counted in the driver:
-*    v_a = v(OUTP) - Is*RO, Tv = -v_a/v(OUTP)
-*  - current injection: Ii into OUTP, Is = 0: i_RO = (v(xdut.oa)-v(OUTP))/RO,
-*    Ti = -i_RO/(Ii + i_RO)
-*  - T = (Tv*Ti - 1)/(Tv + Ti + 2), exact for a linear loop: benches/amp_lgcheck.sp runs the same
-*    steps on a loop with a closed-form return ratio and agrees to 1e-13
-*    (doc/notes/amp-loopgain-method.md).
-* RO comes from the operating point (voltage across it over the current in its body), so it
-* carries the corner's and the temperature's value. The operating point is untouched: every
-* injection source is 0 at DC.
-* Differential loop: injections of opposite sign on the two sides, differences taken; common-mode
-* loop: the same sign on both sides, sums taken. The CM break also opens the small CM path through
-* Rf and the input pair, so T_cm is the whole CM loop (CMFB plus that path).
-* Phase margin = 180 + phase(T) at |T| = 1; every measure starts from a sentinel and is checked.
-* gbw_mhz: 11 x the differential crossover in gain 10 (feedback factor 20k/220k): the loaded
-* open-loop unity-gain frequency as long as the Miller pole alone acts up to it (PM 85-87 deg at
-* that crossover says the other poles sit above 3 MHz); for the record.
-*
-* Fixture as benches/amp_dc.sp: sensor 2 kOhm a side at CM 0.9 V; load = the transconductor's
-* nfet_01v8_lvt pair 20 um x 2 um biased as its source-coupled pair (two 10 uA sinks, R_deg);
-* VRC through the 20 kOhm / 4 pF VREF branch; IB 5 uA (ib_amp); RANGE through 1 kOhm; sensor CM
-* vcm_sens (0.9 V; 0.8 and 1.0 V checked with --at).
-* Run time at tt: 1.0 s (one thread; 8 AC analyses of 176 points).
+* CPU at tt: 1.0 s
+
+* fixture as benches/amp_dc.sp
 vdd vdd 0 {vdd}
 .param vcm_sens = 0.9
 vcm scm 0 {vcm_sens}
@@ -41,14 +14,14 @@ cvrc vrc 0 4p
 ib vdd ib {ib_amp}
 vrng rng0 0 0
 rrng rng0 rng 1k
-xdut vdd 0 inp inn outp outn vrc rng ib ovf_amp
+xdut vdd 0 inp inn outp outn vrc rng ib vdd ovf_amp
 xlp vdd outp lsp 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xln vdd outn lsn 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrd1 lsp lsc 0 sky130_fd_pr__res_high_po_0p35 l=38.5
 xrd2 lsc lsn 0 sky130_fd_pr__res_high_po_0p35 l=38.5
 ilp lsp 0 10u
 iln lsn 0 10u
-* injection sources (0 at DC)
+* injection sources, 0 at DC
 isa xdut.oa outp dc 0 ac 0
 isb xdut.ob outn dc 0 ac 0
 iia 0 outp dc 0 ac 0
@@ -64,6 +37,7 @@ foreach gsel 0 1
     let vddx = v(vdd)
     set vddv = "$&vddx"
   end
+* RO from the operating point
   let roa = (v(xdut.oa)-v(outp))/@r.xdut.xroa.x0.rbody[i]
   let rob = (v(xdut.ob)-v(outn))/@r.xdut.xrob.x0.rbody[i]
   let ros = roa + rob
@@ -76,7 +50,7 @@ foreach gsel 0 1
   else
     set gname = g10
   end
-  * mode 0: differential loop (opposite injections); mode 1: common-mode loop (equal injections)
+* mode 0 differential, mode 1 common mode
   foreach mode 0 1
     if $mode = 0
       set mname = dm
@@ -114,6 +88,7 @@ foreach gsel 0 1
     end
     let ti = -iro/(2 + iro)
     let tvx = {$p1}.tv
+* combined return ratio and margin
     let tt = (tvx*ti - 1)/(tvx + ti + 2)
     let tdb = db(tt)
     let tph = 180 + cph(tt)*180/pi
@@ -134,6 +109,7 @@ foreach gsel 0 1
     else
       echo "loop $mname $gname: no crossover found"
     end
+* GBW from the gain-10 crossover
     if $mode = 0
       if $gsel = 1
         if fc > 0

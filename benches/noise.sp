@@ -1,16 +1,6 @@
-* noise: whole-chain noise estimate, 1 mT range
-*
-* ngspice has no periodic noise analysis and its devices are silent in a transient, so this is an
-* estimate from .noise. Each block is held by sources at the operating point it has during the
-* ramp or at its crossing, and its spectrum is turned into a time error on the pulse by the
-* arithmetic below, then into field. One conversion is made a frame, so the rms of one sample is
-* the noise in the 10 kHz Nyquist band of the 20 kS/s output, with everything above it aliased
-* in. Below 10 Hz the offset and drift rows take over; the grid runs from 10 Hz to 10 GHz.
-* in_noise_uT is the root sum of squares of chain_uT (sensor to ramps in one piece, bias
-* included), comp_uT, ref_uT and loop_uT; amp_uT, gm_uT and mirror_uT split chain_uT.
-* Every ideal source of a block fixture takes its value from the chain's own operating point.
-* The loop's delay stage is a replica (the loop has no stage cell): the 14-stage inverter loop's.
-* Run time at tt: about 1 CPU minute (51-59 s, one thread).
+* Whole-chain noise estimate, 1 mT range
+* CPU at tt: about 1 min
+
 .include ip/core.sp
 .include ip/analog.sp
 .param vhold=0.4
@@ -28,29 +18,29 @@ xlcas bib_cas bib_cas 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd
 Xdl bir_loop bir_loop 0 0 sky130_fd_pr__nfet_01v8 w=25.6 l=6.4 ad=7.42 as=7.42 pd=51.78 ps=51.78
 vm_gm bir_gm cir_gm 0
 vm_tdc bir_tdc cir_tdc 0
-* sensor: 10 mV/mT differential behind 2 kOhm a side, CM 0.9 V
+* sensor, 2 kOhm a side
 vcm scm 0 0.9
 vsd sdp scm dc 0 ac 1
 rsp sdp inp 2k
 rsn scm inn 2k
-* the amplifier's own VREF branch
+* amplifier VREF branch
 rvrc bvref vrc 20k
 cvrc vrc 0 4p
 vrng rng0 0 {vdd}
 rrng rng0 rng 1k
-xa vdd 0 inp inn aop aon vrc rng cib_amp ovf_amp
+xa vdd 0 inp inn aop aon vrc rng cib_amp ben ovf_amp
 xg vdd 0 aop aon cdpg cdng cir_gm ovf_gm
 vm_dp cdp cdpg 0
 vm_dn cdn cdng 0
 xr vdd 0 cdp cdn cra crb 0 cir_tdc ovf_ramp
 vha cra 0 {vhold}
 vhb crb 0 {vhold}
-* ramp currents as voltages (1 V/A): differential and common mode
+* ramp currents as voltages (1 V/A)
 hha ha 0 vha 1
 hhb hb 0 vhb 1
 bcm hcm 0 v = 0.5*(v(ha) + v(hb))
 
-* ---- transconductor alone: inputs from ideal sources at the amplifier's output CM
+* ---- transconductor alone
 vgcm gcm 0 1.0
 vgdp ggp gcm dc 0 ac 0.5
 vgdn ggn gcm dc 0 ac 0.5 180
@@ -61,7 +51,7 @@ vgh_n gdn 0 0.8
 hgp hgp 0 vgh_p 1
 hgn hgn 0 vgh_n 1
 
-* ---- ramp mirrors alone: ideal sinks on the diodes
+* ---- ramp mirrors alone
 ims_p mdp 0 10u ac 1
 ims_n mdn 0 10u ac 1 180
 imbc vdd mibc 5u
@@ -71,7 +61,7 @@ vmhb mrb 0 {vhold}
 hmha mha 0 vmha 1
 hmhb mhb 0 vmhb 1
 
-* ---- ramps released into both comparators at I(1 +- 0.1): T0, slopes at VREF, delays
+* ---- ramps released at I(1 +- 0.1)
 itp tdp 0 11u
 itn tdn 0 9u
 itbc vdd tibc 5u
@@ -83,8 +73,8 @@ xtc vdd 0 tdp tdn trst tvr tvr tibc tiba tibb tca tcb ovf_core
 ctla tca 0 5f
 ctlb tcb 0 5f
 
-* ---- one comparator held at its trip point by a noiseless loop (INP follows OUT's distance
-* from VDD/2); vkn in that loop is the noise input, so inoise is the comparator's own input noise
+* ---- one comparator at its trip point
+* vkn drives a noiseless loop, so inoise is the comparator's own input noise.
 vkm kinm 0 0.8
 bkf kfb 0 v = 0.8 + 0.5*v(vdd) - v(kout)
 vkn kinp kfb dc 0 ac 1
@@ -92,7 +82,7 @@ ikb vdd kib 5u
 xk vdd 0 kinp kinm kout kib ovf_comp
 ckl kout 0 5f
 
-* ---- the analog block at rest, for its VREF network (pin through 1 kOhm, as on the board)
+* ---- analog block at rest (VREF network)
 vrp rvp 0 dc 0.8 ac 1
 rrp rvp rvref 1k
 vrs rsp rsc 0
@@ -101,13 +91,12 @@ rrsp rsp rinp 2k
 rrsn rsc rinn 2k
 xan vdd 0 rinp rinn rvref ben 0 ben 0 ben rq0 rq1 rq2 rsign rlact 0 0 0 0 vdd ovf_analog
 
-* ---- loop delay stage, a replica of the 14-stage loop's (nfet 0.42/0.5, pfet_01v8_lvt 1.0/0.5,
-* 5.8 um MIM); replace it when the loop's stage changes
-* trip voltage from a self-biased copy
+* ---- loop delay stage replica
+* Replace the replica when the loop's stage changes.
+* trip voltage
 xsmn sm sm 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsmp sm sm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stage under noise, one copy for each edge: output held at the trip voltage, input at the level
-* it has when the output passes the trip in the chain below
+* stages under noise, one per edge
 vsir sir 0 0 ac 1
 xsrn srd sir 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsrp srd sir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -118,8 +107,7 @@ xsfn sfd sif 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.4
 xsfp sfd sif vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vshf sfd 0 0.9
 hshf shf 0 vshf 1
-* four stages in a chain for the edges' current (stage 3 through an ammeter), and two copies
-* whose stage 3 has 10 mV more drive on its NMOS (chain n) or its PMOS (chain p)
+* edge chains, nominal and 10 mV stronger n or p
 vss0 s0 0 pwl(0 0 1n 0 1.3n {vdd} 12n {vdd} 12.3n 0)
 xss1n s1 s0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xss1p s1 s0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -166,12 +154,12 @@ xsp4c p4 0 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 .options sparse
 .control
 set num_threads=1
-* delay stages in the loop and the pedestal of the replica's loop, passes at full scale
+* loop and pedestal stages, full-scale passes
 set loop_stages = 14
 set fs_passes = 205
 set ped_stages = 6
 
-* ---- operating point of the chain; the ideal sources take its values
+* ---- chain operating point
 op
 let i_gm = i(vm_gm)
 let i_tdc = i(vm_tdc)
@@ -257,8 +245,6 @@ echo "T0 $&t0_ns ns; slopes at VREF $&sa_mv / $&sb_mv mV/ns; comparator delay $&
 echo "stage edges: current $&ie_r / $&ie_f A at the trip voltage"
 
 * ---- transfers on the noise grid (ac1)
-* Time terms are referred at full scale: the pulse tB - tA = T0/(1 - x) - T0/(1 + x) has the
-* slope dW/dx = T0 (1/(1 - x)^2 + 1/(1 + x)^2), with x = di/I at 1 mT from the chain's gain.
 ac dec 20 10 10g
 let g_chain = mag(ha - hb)
 let g0 = g_chain[0]
@@ -271,12 +257,6 @@ set dwdbv = "$&dwdb"
 let dwdb_ns = dwdb*1e9
 echo "chain gain $&g0 A/V at the sensor, x = $&x_fs at 1 mT, dW/dB $&dwdb_ns ns/mT"
 
-* A noise current i_n moves a ramp's crossing by q/(K I), q its charge over the ramp time T0. The
-* variance of q is the spectrum weighted by T0^2 sinc^2(pi f T0), integrated by trapezoids. Above
-* 1/T0 the weight takes the sinc's mean envelope 1/(2 (pi f T0)^2), because the grid cannot follow
-* its lobes (window_check, the weight's integral times 2 T0, should be 1). Both ramps run about T0
-* near zero field, so the field error is the charge over T0 times the chain's gain
-* d(iA - iB)/dB; at full scale the sides' times differ by 10 %, which moves these terms by 2 %.
 
 * ---- 1. the whole chain's differential ramp current
 noise v(ha,hb) vsd dec 20 10 10g
@@ -310,17 +290,16 @@ let y = w*(onoise_spectrum*gmf*kf)^2
 let q2 = $t0v^2*mean(0.5*(y[0,n-2] + y[1,n-1])*df)*(n-1)
 let amp_uT = 1e3*sqrt(q2)/($t0v*$g0v*0.01)
 set ampv = "$&amp_uT"
-* the chain's gain against its parts' (amplifier, transconductor, mirror), at 10 Hz
+* gain check at 10 Hz
 let a0 = mag(ac1.aop - ac1.aon)
 let gain_check = a0[0]*gmf[0]*kf[0]/$g0v
 echo "gain_check = $&gain_check"
-* amplifier and sensor over 10 Hz-10 kHz alone, as if nothing were aliased
+* amplifier band noise, unaliased
 let b = f le 10.001k
 let y = b*inoise_spectrum^2
 let amp_band_uT = 1e3*sqrt(mean(0.5*(y[0,n-2] + y[1,n-1])*df)*(n-1))/10e-3
 echo "amp_band_uT = $&amp_band_uT"
-* check at 1 kHz: a poly resistor makes thermal noise 4kTR like the sensor's plain 2 kOhm (same
-* place in the circuit, both referred 1:1): (vn_poly^2/R_poly)/(vn_sensor^2/2k) should be 1
+* poly noise check at 1 kHz, should read 1
 let rpoly2 = onoise_r.xa.xrina.x0.rbody[40]^2 + onoise_r.xa.xrina.x0.rhead[40]^2
 let poly_noise_ratio = (rpoly2/$rrinv)/(onoise_rsp[40]^2/2000)
 echo "poly_noise_ratio = $&poly_noise_ratio"
@@ -368,9 +347,7 @@ let q2 = $t0v^2*mean(0.5*(y[0,n-2] + y[1,n-1])*df)*(n-1)
 let dw_cm = 2*$dxdbv*sqrt(q2)/$kiv
 set dwcmv = "$&dw_cm"
 
-* ---- 6. comparator input noise over its delay, at each ramp's slope
-* The comparator is taken to average its input over its own delay: the same sinc weight with
-* T = delay, cut at its first null. Each side's jitter is that noise over its ramp's slope.
+* ---- 6. comparator input noise over its delay
 noise v(kout) vkn dec 20 10 10g
 setplot noise11
 let f = frequency
@@ -387,10 +364,7 @@ let comp_uv = 1e6*sqrt(vk2)
 echo "comparator input noise $&comp_uv uV rms over its delay"
 set compv = "$&comp_uT"
 
-* ---- 7. VREF branches: their difference and one branch (pin noise included)
-* The branches' difference moves the pulse at any field; the pin's common noise moves it by the
-* difference of the two slopes' inverses at full scale. The ramp currents' common mode from step 5
-* (the bias currents, and a share of each mirror's own noise) scales the full-scale pulse.
+* ---- 7. VREF branches and common-mode current
 noise v(xan.vra,xan.vrb) vrp dec 20 10 10g
 setplot noise13
 let f = frequency
@@ -416,16 +390,7 @@ echo "VREF: branch difference $&vab_uv uV, one branch $&va_uv uV rms"
 echo "common-mode ramp current: $&dwcm_ps ps at full scale"
 set refv = "$&ref_uT"
 
-* ---- 8. loop: a delay stage's current noise as each edge passes its trip voltage
-* An edge moves by q/I, q the noise charge over an effective time T and I the edge's current at
-* the trip voltage. T is set so that a static noise current of gm times 10 mV moves the edge as
-* much as 10 mV more drive on the driving device moves it in the chains above:
-* T = (dt/dV) I / gm. Rising and falling edges are driven by different devices (more NMOS drive
-* moves the rising edge a tenth as much as the falling one), so they are taken as independent.
-* A stage carries the pulse with the same polarity every pass, so noise above 1/(n T_loop) adds
-* over the n passes as a random walk (loop_walk_uT), while noise below it moves every pass alike
-* and so changes the shrink per pass (n^2 times, the weight n^2 w(f; n T_loop): loop_slow_uT).
-* The NANDs, drivers and shrink pair switch in tens of ps and are left out.
+* ---- 8. loop stage current noise at each edge
 noise v(shr) vsir dec 20 10 10g
 setplot noise17
 let f = frequency

@@ -1,17 +1,12 @@
-* offset: the front end through the comparators, the pulse former and its sign arbiter, with
-* mismatch (one sample a run). Zero and half-scale field on each range; the offset is the field
-* at which the signed time difference of the two comparators' crossings (tB - tA, positive when
-* ramp A is faster) passes zero, by the line through the two fields:
-*   offset = -dt(0) * B_half / (dt(half) - dt(0))
-* Every block is the converter's own (ovf_analog), the loop held at rest (TDC_EN low) and the
-* counter cleared; RAMP_RST from the bench with 100 ps edges through 50 Ohm.
-* Run time at tt: 10.6 s of CPU a sample (30 samples, 317 s).
+* Front-end offset with mismatch
+* CPU at tt: 10.6 s a sample
+
 .include ip/core.sp
 .include ip/analog.sp
-* Tighten reltol: at 1e-3 the crossing times carry errors of tens of ps that cancel only
-* between identical sides (doc/notes/offset-bench-tolerance.md).
+* reltol 1e-4: at 1e-3 the crossing times carry tens of ps of error
 .options reltol=1e-4
 .param vdiff=0 rlev=0
+* supply, sensor and pins
 Vsup sup 0 {vdd}
 Rsup sup vdd 0.5
 Vsp sp 0 {0.9 + vdiff/2}
@@ -27,10 +22,12 @@ Vrst rst0 0 pulse({vdd} 0 100n 100p 100p 1 2)
 Rrst rst0 rst 50
 Vtdc tdc 0 0
 Vclr clr 0 {vdd}
+* analog block, loop at rest
 XAN vdd 0 inp inn vref en rg rst tdc clr q0 q1 q2 sign lact 0 0 0 0 vdd ovf_analog
 .control
 set num_threads=1
 save v(xan.ca) v(xan.cb) v(xan.pulse_n) v(sign) v(rst)
+* zero and half-scale field, both ranges
 let dts = vector(4)
 let sgn = vector(4)
 let k = 0
@@ -53,6 +50,7 @@ foreach rl 0 1
     let k = k + 1
   end
 end
+* zero crossings by line
 let off10 = -dts[0]*5/(dts[1]-dts[0])
 let off1 = -dts[2]*0.5/(dts[3]-dts[2])
 let dt10_ps = dts[1]*1e12

@@ -1,8 +1,7 @@
-* startup: the reference from a 1 us supply ramp (0 to {vdd} through 0.5 Ohm), EN tied high.
-* t95_us is the later of two times: when the beta-multiplier copy (IB_AMP) and when the VREF/R
-* copy (IR_GM) last enter their 5% band about the value at 40 us, and stay there; a reference that
-* never started reads 40 (the window's end).
-* Run time at tt: about 2 s.
+* Reference start-up
+* CPU at tt: about 2 s
+
+* supply ramp and pins
 Vsup sup 0 pwl(0 0 1u {vdd})
 Rsup sup vdd 0.5
 Ren vdd en 1k
@@ -14,6 +13,7 @@ Xb vdd 0 en vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc ir_loop rx rx ovf_bi
 .control
 set num_threads=1
 tran 10n 40u
+* last entry into the 5 % band
 let ia = i(vm_amp)
 let ig = i(vm_gm)
 let ia_end = ia[length(ia)-1]
@@ -27,8 +27,7 @@ if ta > tg
 else
   let t95 = tg*1e6
 end
-* a reference that never started (final current under 20% of its 5 uA and 10 uA design values)
-* has not settled anywhere in the window: its figure is the window's end
+* A reference that never started reads 40 us, the window's end.
 if (ia_end lt 1e-6) or (ig_end lt 2e-6)
   let t95 = 40
   echo "reference_stuck = 1"

@@ -1,41 +1,23 @@
-* tdc: the pulse-shrinking loop and the first three counter stages, loaded as in the converter.
-*
-* PULSE_N comes from a kit inverter (sky130_fd_sc_hd__inv_2) fed by a 100 ps-edged source
-* through 1 kOhm, with the 10 fF wire of ip/analog.sp; TDC_EN and CNT_CLR come from kit buffers,
-* as from the controller; CNT carries the counter and 5 fF of wire; Q0-Q2 and LOOP_ACT each drive
-* a kit buffer (the controller's input crossing).
-*
-* Runs (one deck, several transients):
-*   1  an 8 ns pulse: loop delay (CNT fall to fall) and a first shrink estimate
-*   2-4 pulses of 0.40, 0.48 and 0.56 loop delays (the widths where the shrink per pass is flat),
-*      each counted to the end: dw_ps is the count slope (least squares over the measured PULSE_N
-*      widths), dead_ps the width that the fitted line gives zero count for, nl_counts the middle
-*      count's distance from the line of the outer two; after each pulse dies the loop must be at
-*      rest (CNT and FB high, LOOP_ACT low) and the counter must hold the count modulo 8 (the
-*      count is the CNT falling edges, corrected to the counter's own three bits where a last,
-*      marginal pass reached one and not the other; runt_fix counts the runs that needed it, 0 or
-*      1 of the 3 in the runs so far)
-*   5  a pulse of 5 x 205 dW (five full scales on the time axis that follows dW): LOOP_ACT must be
-*      high three loop delays after PULSE_N has returned (latched_act = LOOP_ACT/VDD); then
-*      TDC_EN falls and two loop delays later the loop must be at rest (en_rest_ok)
-* Figures: loop_ns dw_ps dead_ps fs_ns count_1..3 width_1..3_ps nl_counts rest_ok runt_fix
-*          latched_act en_rest_ok
-* Run time at tt: 5 min 8 s, one thread (doc/notes/tdc-loop-trial.md).
+* Loop and counter, converter loads
+* CPU at tt: 5 min 8 s
+
 .param t0=10n wp=8n toff=1
+* supply
 Vsup VSUP 0 {vdd}
 Rsup VSUP VDD 0.5
-* the pulse source (active high) and its kit inverter: PULSE_N is low for about wp
+* PULSE_N low for about wp
 Vp P0 0 pwl(0 0 {t0} 0 {t0+0.1n} {vdd} {t0+0.1n+wp} {vdd} {t0+0.2n+wp} 0)
 Rp P0 P1 1k
 XPD P1 0 0 VDD VDD PULSE_N sky130_fd_sc_hd__inv_2
 CWPN PULSE_N 0 10f
-* TDC_EN: low (rest) until 4 ns, then high until toff
+* TDC_EN high from 4 ns until toff
 Ve E0 0 pwl(0 0 4n 0 4.1n {vdd} {toff} {vdd} {toff+0.1n} 0)
 XED E0 0 0 VDD VDD TDC_EN sky130_fd_sc_hd__buf_2
-* CNT_CLR: high until 3 ns
+* CNT_CLR high until 3 ns
 Vc C0 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 XCD C0 0 0 VDD VDD CLR sky130_fd_sc_hd__buf_2
 .include benches/loop_fixture.inc
+* loop, counter and buffered outputs
 XL VDD 0 PULSE_N TDC_EN CNT LOOP_ACT IR_LOOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ovf_tdc_loop
 XN VDD 0 CNT CLR Q0 Q1 Q2 ovf_tdc_count
 CWCN CNT 0 5f
@@ -46,7 +28,7 @@ XBL LOOP_ACT 0 0 VDD VDD LAB sky130_fd_sc_hd__buf_2
 .options reltol=1e-5
 .save v(VDD) v(PULSE_N) v(CNT) v(LOOP_ACT) v(TDC_EN) v(Q0) v(Q1) v(Q2) v(xl.N2) v(xl.FB)
 .control
-* ---------------- run 1: loop delay and a first shrink estimate ----------------
+* ---- run 1: loop delay and first shrink
 alterparam wp=8n
 reset
 tran 0.2n 200n
@@ -61,7 +43,7 @@ let loop_ns = loopd*1e9
 print loop_ns
 set loopd = $&loopd
 set dw0 = $&dw0
-* ---------------- run 2: a pulse of 0.4 loop delays, counted to the end ----------------
+* ---- run 2: 0.40 loop delays
 let wi = 0.4*$loopd
 let ts = 10e-9 + (1.3*wi/$dw0 + 12)*$loopd
 alterparam wp=$&wi
@@ -77,6 +59,8 @@ let nc = mean(ff)*length(ff)
 let iend = nb - 1
 let rst = (v(CNT)[iend] gt hv)*(v(xl.FB)[iend] gt hv)*(v(LOOP_ACT)[iend] lt hv)
 let qv = (v(Q0)[iend] gt hv) + 2*(v(Q1)[iend] gt hv) + 4*(v(Q2)[iend] gt hv)
+* Correct the count to the counter's three bits: a last, marginal pass can reach one and not
+* the other.
 let dq = qv - (nc - 8*floor(nc/8))
 if dq gt 4
   let dq = dq - 8
@@ -90,7 +74,7 @@ set w1 = $&pwin
 set c1 = $&nc
 set r1 = $&rst
 set q1 = $&qk
-* ---------------- run 3: a pulse of 0.48 loop delays, counted to the end ----------------
+* ---- run 3: 0.48 loop delays
 let wi = 0.48*$loopd
 let ts = 10e-9 + (1.3*wi/$dw0 + 12)*$loopd
 alterparam wp=$&wi
@@ -119,7 +103,7 @@ set w2 = $&pwin
 set c2 = $&nc
 set r2 = $&rst
 set q2 = $&qk
-* ---------------- run 4: a pulse of 0.56 loop delays, counted to the end ----------------
+* ---- run 4: 0.56 loop delays
 let wi = 0.56*$loopd
 let ts = 10e-9 + (1.3*wi/$dw0 + 12)*$loopd
 alterparam wp=$&wi
@@ -148,7 +132,7 @@ set w3 = $&pwin
 set c3 = $&nc
 set r3 = $&rst
 set q3 = $&qk
-* ---------------- figures of runs 2-4 ----------------
+* ---- figures of runs 2-4
 let wm = vector(3)
 let cn = vector(3)
 let wm[0] = $w1
@@ -163,7 +147,7 @@ let count_3 = cn[2]
 let width_1_ps = wm[0]*1e12
 let width_2_ps = wm[1]*1e12
 let width_3_ps = wm[2]*1e12
-* least-squares line count = (w - dead)/dw over the three points
+* least-squares count line
 let mw = mean(wm)
 let mc = mean(cn)
 let sxy = mean((wm - mw)*(cn - mc))
@@ -178,7 +162,7 @@ let runt_fix = $q1 + $q2 + $q3
 print count_1 count_2 count_3 width_1_ps width_2_ps width_3_ps
 print dw_ps dead_ps fs_ns nl_counts rest_ok runt_fix
 set dwx = $&dw_ps
-* ---------------- run 5: five full scales latch the loop; TDC_EN low releases it ----------------
+* ---- run 5: latch and release
 let w5 = 5*205*$dwx*1e-12
 let tsamp = 10e-9 + w5 + 3*$loopd
 let tdis = tsamp + $loopd

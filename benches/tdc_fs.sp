@@ -1,21 +1,23 @@
-* tdc_fs: one full-scale conversion's worth of passes at tt (about 205), for the run time
-* The input is 205 dW + dead zone at tt (benches/tdc.sp: dW 31.8 ps, dead zone 4.48 ns): 11.0 ns.
-* Loads and drivers as benches/tdc.sp. Figures as benches/tdc_trial.sp. Run time at tt: 2 min 14 s.
+* Full-scale conversion run time
+* CPU at tt: 2 min 14 s
+
 .param t0=10n wp=8n toff=1
+* supply
 Vsup VSUP 0 {vdd}
 Rsup VSUP VDD 0.5
-* the pulse source (active high) and its kit inverter: PULSE_N is low for about wp
+* PULSE_N low for about wp
 Vp P0 0 pwl(0 0 {t0} 0 {t0+0.1n} {vdd} {t0+0.1n+wp} {vdd} {t0+0.2n+wp} 0)
 Rp P0 P1 1k
 XPD P1 0 0 VDD VDD PULSE_N sky130_fd_sc_hd__inv_2
 CWPN PULSE_N 0 10f
-* TDC_EN: low (rest) until 4 ns, then high until toff
+* TDC_EN high from 4 ns until toff
 Ve E0 0 pwl(0 0 4n 0 4.1n {vdd} {toff} {vdd} {toff+0.1n} 0)
 XED E0 0 0 VDD VDD TDC_EN sky130_fd_sc_hd__buf_2
-* CNT_CLR: high until 3 ns
+* CNT_CLR high until 3 ns
 Vc C0 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 XCD C0 0 0 VDD VDD CLR sky130_fd_sc_hd__buf_2
 .include benches/loop_fixture.inc
+* loop, counter and buffered outputs
 XL VDD 0 PULSE_N TDC_EN CNT LOOP_ACT IR_LOOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ovf_tdc_loop
 XN VDD 0 CNT CLR Q0 Q1 Q2 ovf_tdc_count
 CWCN CNT 0 5f
@@ -26,6 +28,7 @@ XBL LOOP_ACT 0 0 VDD VDD LAB sky130_fd_sc_hd__buf_2
 .options reltol=1e-5
 .save v(VDD) v(PULSE_N) v(CNT) v(LOOP_ACT) v(TDC_EN) v(Q0) v(Q1) v(Q2) v(xl.N2) v(xl.FB)
 .control
+* 205 dW plus the dead zone at tt
 let wt = 11.0e-9
 alterparam wp=$&wt
 reset
@@ -38,6 +41,7 @@ meas tran wa trig v(xl.N2) val=$&hv fall=3 targ v(xl.N2) val=$&hv rise=3
 meas tran wb trig v(xl.N2) val=$&hv fall=23 targ v(xl.N2) val=$&hv rise=23
 meas tran wc trig v(xl.N2) val=$&hv fall=60 targ v(xl.N2) val=$&hv rise=60
 meas tran wd trig v(xl.N2) val=$&hv fall=80 targ v(xl.N2) val=$&hv rise=80
+* count, rest and counter check
 let bb = v(CNT) gt hv
 let nb = length(bb)
 let bf = bb[0,nb-2] - bb[1,nb-1]

@@ -1,16 +1,8 @@
-* tdc_pulse: the pulse former and polarity arbiter (ip/pulse.sp) between comparator-like drivers
-* and the loop's input.
-* CA and CB come from kit buffers (sky130_fd_sc_hd__buf_2) fed by 100 ps-edged sources through
-* 1 kOhm, with the 10 fF wires of ip/analog.sp; PULSE_N drives the loop (ovf_tdc_loop, held at
-* rest by TDC_EN low with its trim current off, so only its entry gates load the node) and 10 fF
-* of wire; SIGN drives a kit buffer (the controller's input crossing).
-* Sequence: A first (CB 0.5 ns after CA), both low, B first (CA 0.5 ns after CB), both low,
-* both together (zero field).
-* Figures: width_a_ps, width_b_ps (PULSE_N low time), ab_diff_ps (A-first minus B-first),
-* delta_ps (pedestal: mean width less the 0.5 ns input difference, from the comparator edges'
-* mid-points), delta0_ps (zero-field width), sign_a (SIGN/VDD after A first, 20 ns after the
-* second crossing), sign_b (same after B first).
+* Pulse former and arbiter
+
+* supply
 Vsup VDD 0 {vdd}
+* A first, B first, both together
 Vsa SA 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 80.5n 0 80.6n {vdd} 110n {vdd} 110.1n 0 150n 0 150.1n {vdd} 180n {vdd} 180.1n 0)
 Vsb SB 0 pwl(0 0 10.5n 0 10.6n {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 110n {vdd} 110.1n 0 150n 0 150.1n {vdd} 180n {vdd} 180.1n 0)
 Rsa SA SA1 1k
@@ -19,6 +11,7 @@ XDA SA1 0 0 VDD VDD CA sky130_fd_sc_hd__buf_2
 XDB SB1 0 0 VDD VDD CB sky130_fd_sc_hd__buf_2
 CWCA CA 0 10f
 CWCB CB 0 10f
+* pulse former, loop at rest, SIGN buffer
 XP VDD 0 CA CB PULSE_N SIGN ovf_pulse
 CWPN PULSE_N 0 10f
 XL VDD 0 PULSE_N 0 CNT LOOP_ACT IRL 0 0 0 0 0 ovf_tdc_loop
@@ -37,6 +30,7 @@ meas tran width_b trig v(PULSE_N) val=$&hv fall=2 targ v(PULSE_N) val=$&hv rise=
 meas tran width_0 trig v(PULSE_N) val=$&hv fall=3 targ v(PULSE_N) val=$&hv rise=3
 meas tran vsa find v(SIGN) at=30.5n
 meas tran vsb find v(SIGN) at=100.5n
+* figures
 let width_a_ps = width_a*1e12
 let width_b_ps = width_b*1e12
 let width_0_ps = width_0*1e12

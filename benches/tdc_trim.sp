@@ -1,12 +1,11 @@
-* tdc_trim: the loop's trim law
-* Loads and drivers as benches/tdc.sp, the bias and TRIM pins from benches/loop_fixture.inc.
-* Run 1 (code 16, an 8 ns pulse) gives the loop delay; runs 2-4 feed a pulse of 0.45 loop delays
-* at codes 0, 16 and 31, and the shrink per pass comes from the widths at N2 on passes 2 and 9.
-* Figures: loop_ns, dw_c0_ps, dw_c16_ps, dw_c31_ps, step_ps (mean step from code 0 to 31).
-* Run time at tt: about 45 CPU seconds (one thread).
+* Loop trim law
+* CPU at tt: about 45 s
+
 .param t0=10n wp=8n
+* supply
 Vsup VSUP 0 {vdd}
 Rsup VSUP VDD 0.5
+* pulse, TDC_EN and CNT_CLR drivers
 Vp P0 0 pwl(0 0 {t0} 0 {t0+0.1n} {vdd} {t0+0.1n+wp} {vdd} {t0+0.2n+wp} 0)
 Rp P0 P1 1k
 XPD P1 0 0 VDD VDD PULSE_N sky130_fd_sc_hd__inv_2
@@ -16,13 +15,14 @@ XED E0 0 0 VDD VDD TDC_EN sky130_fd_sc_hd__buf_2
 Vc C0 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 XCD C0 0 0 VDD VDD CLR sky130_fd_sc_hd__buf_2
 .include benches/loop_fixture.inc
+* loop and counter
 XL VDD 0 PULSE_N TDC_EN CNT LOOP_ACT IR_LOOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ovf_tdc_loop
 XN VDD 0 CNT CLR Q0 Q1 Q2 ovf_tdc_count
 CWCN CNT 0 5f
 .options reltol=1e-5
 .save v(VDD) v(CNT) v(xl.N2)
 .control
-* ---------------- run 1: loop delay ----------------
+* ---- run 1: loop delay
 tran 0.2n 100n 0 2n
 let hv = v(VDD)[0]/2
 meas tran tfa when v(CNT)=$&hv fall=2
@@ -34,7 +34,7 @@ let wi = 0.45*loopd
 let ts = 10e-9 + 12*loopd
 set tsv = $&ts
 alterparam wp=$&wi
-* ---------------- run 2: code 0 ----------------
+* ---- run 2: code 0
 alterparam b4=0
 reset
 tran 0.2n $tsv 0 2n
@@ -44,7 +44,7 @@ meas tran wb trig v(xl.N2) val=$&hv fall=9 targ v(xl.N2) val=$&hv rise=9
 let dw_c0_ps = (wa - wb)/7*1e12
 print dw_c0_ps
 set d0 = $&dw_c0_ps
-* ---------------- run 3: code 16 ----------------
+* ---- run 3: code 16
 alterparam b4=1
 reset
 tran 0.2n $tsv 0 2n
@@ -53,7 +53,7 @@ meas tran wc trig v(xl.N2) val=$&hv fall=2 targ v(xl.N2) val=$&hv rise=2
 meas tran wd trig v(xl.N2) val=$&hv fall=9 targ v(xl.N2) val=$&hv rise=9
 let dw_c16_ps = (wc - wd)/7*1e12
 print dw_c16_ps
-* ---------------- run 4: code 31 ----------------
+* ---- run 4: code 31
 alterparam b0=1
 alterparam b1=1
 alterparam b2=1

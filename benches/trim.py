@@ -7,8 +7,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from oveflux import trim  # noqa: E402
+import trim_run  # noqa: E402
 
 
 def main():
@@ -18,7 +19,7 @@ def main():
         print(f"trim: {', '.join(missing)} not set", file=sys.stderr)
         return 1
     try:
-        figures, reads = trim.search(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"],
+        figures, reads = trim_run.search(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"],
                                      env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]))
     except Exception as exc:  # any failure is a failed bench, never a figure
         print(f"trim: {exc}", file=sys.stderr)

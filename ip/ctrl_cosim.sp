@@ -1,6 +1,7 @@
 * Controller in Icarus through d_cosim
-* Every crossing passes a transistor-level sky130_fd_sc_hd__buf_2, so no XSPICE bridge reads or
-* drives a pin. The deck that includes this file defines the d_cosim model ovf_ctrl_vvp.
+* Every signal into or out of an analog block passes a transistor-level sky130_fd_sc_hd__buf_2,
+* so no XSPICE bridge reads or drives an analog node. The deck that includes this file defines the
+* d_cosim model ovf_ctrl_vvp.
 .subckt ovf_ctrl_x VDD VSS CLK EN RANGE Q0 Q1 Q2 SIGN LOOP_ACT
 + EN_A RANGE_A RAMP_RST TDC_EN CNT_CLR
 + COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 COUNT7 COUNT8 COUNT9 VALID
@@ -40,26 +41,18 @@ actrl [d_clk d_en d_rng d_q0 d_q1 d_q2 d_sign d_loop]
 *   + delay=100p
 * delay = output delay of the RTL (its flops have none); queue_size default 128 inputs a step.
 
-* ---- outputs: dac bridge -> kit buffer -> pin ----
-abr_out [d_en_a d_rng_a d_rrst d_tdc_en d_cclr d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9 d_valid]
-+       [a_en_a a_rng_a a_rrst a_tdc_en a_cclr a_c0 a_c1 a_c2 a_c3 a_c4 a_c5 a_c6 a_c7 a_c8 a_c9 a_valid]
-+       ctrl_dac
-* 100 ps edges, as a flop's output into the kit buffer; an unknown bit shows as mid-supply
+* ---- outputs ----
+* The controls pass a kit buffer into the analog blocks. COUNT and VALID drive no analog node:
+* the bridge drives those pins directly, which cut the device-load time of a conversion.
+abr_out [d_en_a d_rng_a d_rrst d_tdc_en d_cclr]
++       [a_en_a a_rng_a a_rrst a_tdc_en a_cclr] ctrl_dac
+abr_cnt [d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9 d_valid]
++       [COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 COUNT7 COUNT8 COUNT9 VALID] ctrl_dac
+* 100 ps edges, as a flop's output; an unknown bit shows as mid-supply
 .model ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 xo_en_a  a_en_a  VSS VSS VDD VDD EN_A     sky130_fd_sc_hd__buf_2
 xo_rng_a a_rng_a VSS VSS VDD VDD RANGE_A  sky130_fd_sc_hd__buf_2
 xo_rrst  a_rrst  VSS VSS VDD VDD RAMP_RST sky130_fd_sc_hd__buf_2
 xo_tdc   a_tdc_en VSS VSS VDD VDD TDC_EN  sky130_fd_sc_hd__buf_2
 xo_cclr  a_cclr  VSS VSS VDD VDD CNT_CLR  sky130_fd_sc_hd__buf_2
-xo_c0    a_c0    VSS VSS VDD VDD COUNT0   sky130_fd_sc_hd__buf_2
-xo_c1    a_c1    VSS VSS VDD VDD COUNT1   sky130_fd_sc_hd__buf_2
-xo_c2    a_c2    VSS VSS VDD VDD COUNT2   sky130_fd_sc_hd__buf_2
-xo_c3    a_c3    VSS VSS VDD VDD COUNT3   sky130_fd_sc_hd__buf_2
-xo_c4    a_c4    VSS VSS VDD VDD COUNT4   sky130_fd_sc_hd__buf_2
-xo_c5    a_c5    VSS VSS VDD VDD COUNT5   sky130_fd_sc_hd__buf_2
-xo_c6    a_c6    VSS VSS VDD VDD COUNT6   sky130_fd_sc_hd__buf_2
-xo_c7    a_c7    VSS VSS VDD VDD COUNT7   sky130_fd_sc_hd__buf_2
-xo_c8    a_c8    VSS VSS VDD VDD COUNT8   sky130_fd_sc_hd__buf_2
-xo_c9    a_c9    VSS VSS VDD VDD COUNT9   sky130_fd_sc_hd__buf_2
-xo_valid a_valid VSS VSS VDD VDD VALID    sky130_fd_sc_hd__buf_2
 .ends ovf_ctrl_x

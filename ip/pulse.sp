@@ -1,28 +1,25 @@
 * Pulse former and polarity arbiter
 .subckt ovf_pulse VDD VSS CA CB PULSE_N SIGN
-* Whichever comparator crosses first meets the same stack (two branches in opposite order in
-* the NOR pull-up and the NAND pull-down), and CA and CB carry identical loads, so the A-first and
-* B-first widths match.
-* ---- ORN = NOR(CA, CB), symmetric: nfet 0.42 each; pfet 1.26 in two series branches
+* ---- ORN = NOR(CA, CB)
+* two pull-up branches in opposite order, so A-first and B-first widths match
 XONA ORN CA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XONB ORN CB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOP1A OX1 CA VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XOP1B ORN CB OX1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XOP2B OX2 CB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XOP2A ORN CA OX2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* ---- ANDN = NAND(CA, CB), symmetric: pfet 0.84 each; nfet 0.84 in two series branches
+* ---- ANDN = NAND(CA, CB)
 XAPA ANDN CA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XAPB ANDN CB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XAN1A ANDN CA AX1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XAN1B AX1 CB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XAN2B ANDN CB AX2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XAN2A AX2 CA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ---- OR = NOT ORN (inv_delay tt L=0.15 0.42/0.84: skew 1.3 ps)
+* ---- OR = NOT ORN
 XORN ORP ORN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XORP ORP ORN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* The pedestal uses the loop's own stage type, so it follows the loop's dead zone over corners
-* (1.27-1.47 times it at tt, ss, ff, sf, fs; benches/tdc_pulse.sp).
-* ---- pedestal: six loop-type stages from ANDN to ANDD (same polarity as ANDN)
+* ---- pedestal, six loop stages
+* the loop's own stage type, so the pedestal follows its dead zone over corners
 XD0N D1 ANDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD0P D1 ANDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
@@ -40,14 +37,13 @@ XD4P D5 D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.
 XCD5 D5 VSS sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 XD5N ANDD D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD5P ANDD D5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- PULSE_N = NAND(OR, ANDD): drives the loop's entry NAND (2 gates, ~2 fF) and 10 fF of wire
-* with edges near 100 ps: nfet 1.68 in series, pfet 1.68
+* ---- PULSE_N = NAND(OR, ANDD)
+* 1.68 um for edges near 100 ps into the loop's entry and 10 fF
 XPNA PULSE_N ORP PX VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XPNB PX ANDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XPPA PULSE_N ORP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XPPB PULSE_N ANDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* ---- arbiter: G1 = NAND(CA, G2), G2 = NAND(CB, G1); the input that rises first pulls its own
-* gate low and locks the other out (nfet 0.84 series, pfet 0.84)
+* ---- sign arbiter
 XG1NA G1 CA G1X VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XG1NB G1X G2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XG1PA G1 CA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -56,14 +52,12 @@ XG2NA G2 CB G2X VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XG2NB G2X G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XG2PA G2 CB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XG2PB G2 G1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ---- metastability filter: F1 follows G2 through a pfet gated by G1, so F1 rises only once G2
-* stands above G1 by a threshold (A has won); the nfet holds F1 low at rest and while G1 = G2.
-* F2 is the same on the other side (unused), so that G1 and G2 carry equal loads
+* ---- metastability filter
 XF1P F1 G1 G2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XF1N F1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XF2P F2 G2 G1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XF2N F2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- SIGN = F1 through two inverters (the second drives the kit buffer of the controller)
+* ---- SIGN driver
 XS1N S1 F1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1P S1 F1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XS2N SIGN S1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,40 +1,40 @@
 * Pass counter, first three stages
 .subckt ovf_tdc_count VDD VSS CK CLR Q0 Q1 Q2
-* CLRB for the three stages' master NANDs (minimum inverter)
+* clear inverter
 XCLN CLRB CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCLP CLRB CLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* three T flip-flops
 X0 VDD VSS CK CLR CLRB Q0 ovf_tdc_tff
 X1 VDD VSS Q0 CLR CLRB Q1 ovf_tdc_tff
 X2 VDD VSS Q1 CLR CLRB Q2 ovf_tdc_tff
 .ends ovf_tdc_count
 
-* Clear works whatever the clock level: MB = NAND(M, CLRB) goes high and SB = NOR(S, CLR) low,
-* so D = 1 and Q = 0, and the first falling clock edge after CLR makes Q = 1.
-* one T flip-flop, toggling on the falling edge of C
+* T flip-flop, falling-edge toggle
+* Clear works at either clock level: MB goes high and SB low, so D = 1 and Q = 0, and the first
+* falling clock edge after CLR makes Q = 1.
 .subckt ovf_tdc_tff VDD VSS C CLR CLRB Q
-* local clock inverter: CB = NOT C (nfet 0.42, pfet 0.84: inv_delay tt L=0.15 skew 1.3 ps)
+* local clock inverter
 XCIN CB C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCIP CB C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* master input gate, open while C is high: D -> M
+* master input gate
 XTMN M C D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTMP M CB D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* MB = NAND(M, CLRB): series pull-down 0.84 each, pull-ups 0.84 each
+* master NAND
 XMNA MB M MNX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNB MNX CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPA MB M VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPB MB CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* master feedback: MF = NOT MB, written back to M while C is low (weak: minimum devices)
+* master keeper, minimum devices
 XMFN MF MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFP MF MB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTMFN M CB MF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTMFP M C MF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* slave input gate, open while C is low: MB -> S (0.84 each, so that S turns in a short pulse)
+* slave input gate
+* 0.84 um, so S turns in a short pulse
 XTSN S CB MB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTSP S C MB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* slave storage: SB = NOR(S, CLR) and D = NOT SB, written back to S while C is high. Both gates
-* small and loaded only by each other and the feedback gate, so the slave takes a low clock pulse
-* of 180 ps at ss_cold (benches/tdc_count.sp); with the output load inside this loop (a NOR
-* driving Q directly) it needed 300 ps there. D (= S, = NOT Q) is also the master's data (toggle).
+* slave storage (D is the master's data)
+* small gates loaded only by each other: a 180 ps clock pulse is enough at ss_cold
 XSNA SB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSNB SB CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSPA SPX CLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -43,7 +43,7 @@ XSFN D SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XSFP D SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTSFN S C D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTSFP S CB D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Q = NOT D, outside the storage loop: drives the next stage's clock input and a kit buffer
+* output inverter, outside the storage loop
 XQN Q D VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XQP Q D VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends ovf_tdc_tff

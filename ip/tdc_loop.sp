@@ -1,32 +1,24 @@
 * Cyclic pulse-shrinking loop
-* after "Magnetic-field-to-digital converter using PWM and TDC techniques" (Kuo, Chen and Liu),
-* section 2.3
 .subckt ovf_tdc_loop VDD VSS PULSE_N TDC_EN CNT LOOP_ACT IR TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-* Half B repeats half A gate for gate with the opposite pulse polarity, so every skew common to
-* both halves cancels. The shrink per pass is the trim current that speeds up HA's RC fall and
-* not HB's (doc/notes/tdc-trim.md).
-* ---- half A --------------------------------------------------------------------------------
-* entry NAND: FB on the top of the stack. nfet 0.84/0.15 pair (two in series act as one 0.42),
-* pfet 0.84/0.15: a fast gate (tens of ps) so its own skew is small; its twin in half B cancels
-* what is left. gmid_nfet_01v8_L0.15_tt: 422 uA/um at 1.8 V; gmid_pfet_01v8_L0.15_tt: 124 uA/um.
+* ---- half A
+* entry NAND, FB on top
+* fast gate (tens of ps), so its own skew is small
 XENA N1 FB EX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XENB EX PULSE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XEPA N1 FB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XEPB N1 PULSE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* enable NAND: N1 on top, TDC_EN below; same sizes as the entry NAND (they pair with half B's)
+* enable NAND
 XGNA N2 N1 GX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGNB GX TDC_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGPA N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGPB N2 TDC_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* shrink edge A: fast rise through XDPP; the fall runs through RA (34 kOhm of res_high_po)
-* and XDPN against CHA plus XA's gate, so its time scales with poly R x MIM C
+* shrink edge, RC fall
 XDPP HA N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRA HA JA VSS sky130_fd_pr__res_high_po_0p35 l=34
 XDPN JA N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCHA HA VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-* trim DAC: 1, 2, 4, 8 and 16 fingers of one 61 nA unit (W 0.42, L 6.4, one of XDD's 82),
-* each group switched by its TRIM bit into TA; whole fingers keep the narrow-width effect out
-* of the ratio (single wide devices made the step at the MSB three times the others)
+* trim DAC, 1 to 16 fingers
+* whole fingers of one 61 nA unit keep the narrow-width effect out of the ratio
 XTA0 DA0 IR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTA1 DA1 IR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=6.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 XTA2 DA2 IR VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=6.4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
@@ -37,12 +29,9 @@ XSA1 TA TRIM1 DA1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XSA2 TA TRIM2 DA2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSA3 TA TRIM3 DA3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSA4 TA TRIM4 DA4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* XKA (lvt, so TA sits about 0.2 V up) holds the units' drains still, and HA never sees their
-* capacitance, which changes with the code. SA takes its current from HA only while N2 is high
-* and A0 has not yet risen, and from VDD while N2 is low or A1 is low, so the units never leave
-* saturation (their channel charge takes tens of ns to rebuild at 1 uA, and would make the
-* shrink depend on the pulse width). The VDD path waits for A1 rather than HA, because a pfet
-* gated by HA opened during the fall and pulled HA up.
+* DAC cascode and steering
+* SA draws from HA only during the fall and from VDD otherwise. The units then never leave
+* saturation, so the shrink does not depend on the pulse width.
 XKA SA IR TA VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XQA QA N2C HA VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQAH SA A0 QA VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -50,14 +39,12 @@ XQAD SA N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XQAE SA A1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XICN N2C N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XICP N2C N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* XA reads HA's RC fall at VDD/2 (nfet 0.84, pfet 2.52 at L = 0.15: threshold 0.89 V at tt,
-* 0.46-0.52 VDD at the corners). A threshold near 0.4 VDD put it on the slow tail of the RC fall,
-* where the trim's effect doubled from tt to ff_hot.
+* HA reader
+* threshold at 0.46-0.52 VDD, off the slow tail of the RC fall
 XXAN A0 HA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XXAP A0 HA VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-* delay stages A: nfet 0.42/0.5, pfet_01v8_lvt 1.0/0.5 (gmid L0.5 tt: 196 uA/um N, 80 uA/um P
-* lvt: about balanced at 1:2.4; inv_delay tt L=0.5 0.42/0.84: 222 ps at fan-out 1), each output
-* loaded by a 5.8 x 5.8 um MIM (67 fF) for about 1.2 ns a stage
+* delay stages A
+* 67 fF MIM a stage for about 1.2 ns
 XSA0N A1 A0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSA0P A1 A0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCA1 A1 VSS sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
@@ -79,9 +66,10 @@ XCA6 A6 VSS sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 XSA6N A7 A6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSA6P A7 A6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCA7 A7 VSS sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-* A7 stands for FB's LOOP_ACT tap gate (0.126 um^2, about 1.1 fF) with a 0.75 x 0.75 um MIM
+* A7 load, standing in for the LOOP_ACT tap
 XCA7T A7 VSS sky130_fd_pr__cap_mim_m3_1 w=0.75 l=0.75
-* ---- half B: half A's twin ------------------------------------------------------------------
+* ---- half B, half A's twin
+* entry and enable NANDs
 XEBNA N1B A7 EBX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XEBNB EBX VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XEBPA N1B A7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -90,11 +78,12 @@ XGBNA N2B N1B GBX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XGBNB GBX VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGBPA N2B N1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGBPB N2B VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* shrink edge B: edge A's twin, its DAC held off
+* shrink edge B
 XDNP HB N2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRB HB JB VSS sky130_fd_pr__res_high_po_0p35 l=34
 XDNN JB N2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCHB HB VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* trim DAC, held off
 XTB0 DB0 IR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTB1 DB1 IR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=6.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 XTB2 DB2 IR VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=6.4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
@@ -105,6 +94,7 @@ XSB1 TB VSS DB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XSB2 TB VSS DB2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSB3 TB VSS DB3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSB4 TB VSS DB4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* DAC cascode and steering
 XKB SB IR TB VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XQB QB N2BC HB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQBH SB B0 QB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -112,8 +102,10 @@ XQBD SB N2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XQBE SB B1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XICBN N2BC N2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XICBP N2BC N2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* HB reader
 XXBN B0 HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XXBP B0 HB VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* delay stages B
 XSB0N B1 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSB0P B1 B0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCB1 B1 VSS sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
@@ -135,22 +127,21 @@ XCB6 B6 VSS sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 XSB6N FB B6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSB6P FB B6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCFB FB VSS sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-* ---- trim reference ----------------------------------------------------------------------------
-* IR (5 uA of VREF/R from the bias) into XDD, 82 fingers like the DAC's; the MIM keeps the
-* gate line still while HA and HB swing
+* ---- trim reference
+* 82 fingers like the DAC's; the MIM holds the gate line still while HA and HB swing
 XDD IR IR VSS VSS sky130_fd_pr__nfet_01v8 w=34.44 l=6.4 nf=82 ad=4.994 as=5.116 pd=58.22 ps=59.64
 XCBD IR VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* ---- taps ------------------------------------------------------------------------------------
-* CNT: two minimum inverters from N2 (a small gate, so the loop node sees ~1 fF), the second
-* twice as wide to drive the counter's clock input and the wire
+* ---- taps
+* CNT driver
+* minimum first gate, so N2 sees about 1 fF
 XC1N CN1 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC1P CN1 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC2N CNT CN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XC2P CNT CN1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* the same first inverter on N2B, so that the two halves stay twins (its output is unused)
+* dummy inverter on N2B, keeps the halves twins
 XC1BN CN1B N2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC1BP CN1B N2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* LOOP_ACT = NOT FB, a static level while latched (FB held low)
+* LOOP_ACT = NOT FB
 XA1N LOOP_ACT FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XA1P LOOP_ACT FB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ovf_tdc_loop

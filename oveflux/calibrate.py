@@ -77,6 +77,19 @@ def cal_error_pct(codes):
     return max(abs(e) for e in errs.values())
 
 
+def model_error_pct(transistor_codes, model_codes):
+    """The largest difference (% FS) between two converters' calibrated fields at the test
+    fields, each calibrated by its own lines (the model's against the transistors')."""
+    worst = 0.0
+    for sign in (1, -1):
+        for t in TEST_POINTS:
+            f = sign * t
+            a = field_of(transistor_codes, _code(transistor_codes, f), sign)
+            b = field_of(model_codes, _code(model_codes, f), sign)
+            worst = max(worst, 100.0 * abs(b - a))
+    return worst
+
+
 def function_ok(codes):
     """1 when the codes at +-0.05 .. +-1 FS carry the field's sign and rise strictly with field."""
     fields = sorted(s * f for f in FUNCTION_POINTS for s in (1, -1))

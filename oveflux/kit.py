@@ -1,20 +1,13 @@
 """Where the SKY130 kit is, and the model header of a corner for the project's own design sweeps.
 
 The sign-off runs write their own header; this one serves the sizing tables only, and loads the
-same combined model files (libs.tech/combined), corner by corner.
+same combined model files (libs.tech/combined), corner by corner. The corners themselves come
+from the locked limits file (oveflux.tables.read_corners).
 """
 import os
 import shutil
 import subprocess
 from pathlib import Path
-
-CORNERS = {
-    # name: (process, vdd, temp, res/cap)
-    "tt": ("tt", 1.8, 27, "typical"),
-    "ss_cold": ("ss", 1.62, -40, "high"),
-    "ff_hot": ("ff", 1.98, 85, "low"),
-}
-
 
 # ngspice settings for the kit's combined models (HSPICE-style parameters), one thread a run
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -30,29 +23,36 @@ def pdk_root():
     return kit
 
 
+# the kit's parameter file for each res/cap level (parameters_res_<file>, parameters_cap_<file>)
+PARAMETER_FILE = {"typical": "nom", "high": "high", "low": "low"}
+
+
 def header(corner):
-    """Model include lines for a named corner of CORNERS."""
-    if corner not in CORNERS:
-        raise ValueError(f"unknown corner {corner!r}")
-    proc, vdd, temp, rc = CORNERS[corner]
+    """Model include lines for one corner: a mapping with process, vdd, temp, res and cap."""
+    if isinstance(corner, str):
+        raise TypeError(f"header() takes a corner from oveflux.tables.read_corners(), not {corner!r}")
+    for level in (corner["res"], corner["cap"]):
+        if level not in PARAMETER_FILE:
+            raise ValueError(f"corner {corner.get('name')!r}: unknown res/cap level {level!r}")
     comb = pdk_root() / "libs.tech" / "combined"
     cont = comb / "continuous"
-    res = {"typical": "nom", "high": "high", "low": "low"}[rc]
+    rescap = comb / "rescap" / f"res_{corner['res']}__cap_{corner['cap']}.spice"
+    if not rescap.is_file():
+        raise ValueError(f"corner {corner.get('name')!r}: the kit has no {rescap.name}")
     lines = [
         ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-        f".include {cont}/parameters_fet_{proc}.spice",
-        f".include {cont}/parameters_res_{res}.spice",
-        f".include {cont}/parameters_cap_{res}.spice",
+        f".include {cont}/parameters_fet_{corner['process']}.spice",
+        f".include {cont}/parameters_res_{PARAMETER_FILE[corner['res']]}.spice",
+        f".include {cont}/parameters_cap_{PARAMETER_FILE[corner['cap']]}.spice",
     ]
     for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
         lines.append(f".include {cont}/models_{part}.spice")
-    lines.append(f".include {comb}/corners/{proc}.spice")
-    lines.append(f".include {comb}/corners/{proc}/specialized_cells.spice")
-    rescap = f"res_{rc}__cap_{rc}"
-    lines.append(f".include {comb}/rescap/{rescap}.spice")
-    lines.append(f".include {comb}/rescap/{rescap}__lin.spice")
-    lines.append(f".temp {temp}")
-    lines.append(f".param vdd={vdd}")
+    lines.append(f".include {comb}/corners/{corner['process']}.spice")
+    lines.append(f".include {comb}/corners/{corner['process']}/specialized_cells.spice")
+    lines.append(f".include {rescap}")
+    lines.append(f".include {rescap.with_name(rescap.stem + '__lin.spice')}")
+    lines.append(f".temp {corner['temp']}")
+    lines.append(f".param vdd={corner['vdd']}")
     return "\n".join(lines) + "\n"
 
 

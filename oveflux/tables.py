@@ -11,9 +11,12 @@ tplh_ps, tp_ps (mean), skew_ps (tplh - tphl), the figure the pulse-shrinking loo
 import argparse
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
-from .kit import CORNERS, header, run_ngspice
+from .kit import PARAMETER_FILE, header, run_ngspice
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "oveflux.limits.toml"
 
 DEVICES = {
     "nfet_01v8": ("n", [0.15, 0.5, 1.0, 2.0]),
@@ -25,6 +28,34 @@ W = 5.0
 VDS = 0.6
 
 
+def read_corners(path=LIMITS):
+    """The corners of the locked limits file, by name: process, vdd, temp, res and cap."""
+    with open(path, "rb") as f:
+        data = tomllib.load(f)
+    entries = data.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise ValueError(f"{path}: no [[corner]] tables")
+    corners = {}
+    for entry in entries:
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise ValueError(f"{path}: a corner lacks {', '.join(missing)}")
+        name = entry["name"]
+        if name in corners:
+            raise ValueError(f"{path}: corner {name!r} twice")
+        if not isinstance(entry["vdd"], (int, float)) or not isinstance(entry["temp"], (int, float)):
+            raise ValueError(f"{path}: corner {name!r} needs numeric vdd and temp")
+        # a corner that names no res or cap takes the typical ones
+        corner = {"name": name, "process": entry["process"], "vdd": float(entry["vdd"]),
+                  "temp": entry["temp"], "res": entry.get("res", "typical"),
+                  "cap": entry.get("cap", "typical")}
+        for key in ("res", "cap"):
+            if corner[key] not in PARAMETER_FILE:
+                raise ValueError(f"{path}: corner {name!r} has unknown {key} {corner[key]!r}")
+        corners[name] = corner
+    return corners
+
+
 def gmid_deck(dev, pol, length, corner):
     vd = f"{VDS}" if pol == "n" else f"{{vdd-{VDS}}}"
     vb = "0" if pol == "n" else "{vdd}"
@@ -33,9 +64,9 @@ def gmid_deck(dev, pol, length, corner):
     name = f"sky130_fd_pr__{dev}"
     # the kit's devices are subcircuits: internal instance m.xm1.m<model>
     inst = f"m.xm1.m{name}"
-    vdd = CORNERS[corner][1]
+    vdd = corner["vdd"]
     sweep = f"vg 0 {vdd} 0.01" if pol == "n" else f"vg {vdd} 0 -0.01"
-    return f"""* gm/ID sweep {dev} L={length} {corner}
+    return f"""* gm/ID sweep {dev} L={length} {corner["name"]}
 {header(corner)}
 vd d 0 {vd}
 vg g 0 0
@@ -74,13 +105,13 @@ def read_wrdata(path, ncols):
 
 
 def gmid_table(dev, pol, length, corner, work):
-    d = work / f"gmid_{dev}_L{length}_{corner}"
+    d = work / f"gmid_{dev}_L{length}_{corner['name']}"
     d.mkdir(parents=True, exist_ok=True)
     deck = d / "sweep.sp"
     deck.write_text(gmid_deck(dev, pol, length, corner))
     run_ngspice(deck)
     out = []
-    vdd = CORNERS[corner][1]
+    vdd = corner["vdd"]
     for vg, idd, gm, gds, cgg, vth, vdsat in read_wrdata(d / "sweep.dat", 6):
         vgs = vg if pol == "n" else vdd - vg
         if idd <= 0 or gm <= 0:
@@ -95,7 +126,7 @@ def gmid_table(dev, pol, length, corner, work):
 
 
 def delay_deck(length, wn, wp, corner):
-    vh = CORNERS[corner][1] / 2
+    vh = corner["vdd"] / 2
     ad_n, pd_n = wn * 0.29, 2 * (wn + 0.29)
     ad_p, pd_p = wp * 0.29, 2 * (wp + 0.29)
     stage = []
@@ -108,7 +139,7 @@ def delay_deck(length, wn, wp, corner):
                      f"ad={ad_n} as={ad_n} pd={pd_n} ps={pd_n}")
         stage.append(f"cw{i} {y} 0 2f")
     body = "\n".join(stage)
-    return f"""* inverter chain delay L={length} wn={wn} wp={wp} {corner}
+    return f"""* inverter chain delay L={length} wn={wn} wp={wp} {corner["name"]}
 {header(corner)}
 vdd vdd 0 {{vdd}}
 vin in 0 pulse(0 {{vdd}} 1n 100p 100p 10n 20n)
@@ -126,12 +157,12 @@ echo "tplh $&tr"
 """
 
 
-def delay_table(work):
+def delay_table(corners, work):
     rows = []
-    for corner in CORNERS:
+    for corner in corners:
         for length in (0.15, 0.5, 1.0):
             for wn, wp in ((0.42, 0.42), (0.42, 0.84), (0.42, 1.26), (0.84, 0.42)):
-                d = work / f"delay_L{length}_{wn}_{wp}_{corner}"
+                d = work / f"delay_L{length}_{wn}_{wp}_{corner['name']}"
                 d.mkdir(parents=True, exist_ok=True)
                 deck = d / "chain.sp"
                 deck.write_text(delay_deck(length, wn, wp, corner))
@@ -144,7 +175,7 @@ def delay_table(work):
                 if set(vals) != {"tphl", "tplh"}:
                     raise RuntimeError(f"delay sweep {d} gave no delay")
                 tphl, tplh = vals["tphl"] * 1e12, vals["tplh"] * 1e12
-                rows.append({"corner": corner, "l": length, "wn": wn, "wp": wp,
+                rows.append({"corner": corner["name"], "l": length, "wn": wn, "wp": wp,
                              "tphl_ps": round(tphl, 2), "tplh_ps": round(tplh, 2),
                              "tp_ps": round((tphl + tplh) / 2, 2),
                              "skew_ps": round(tplh - tphl, 2)})
@@ -164,19 +195,29 @@ def write_csv(path, rows, note):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default="build/tables")
-    ap.add_argument("--corners", default=",".join(CORNERS))
+    ap.add_argument("--limits", default=str(LIMITS), help="limits file that holds the corners")
+    ap.add_argument("--corners", help="comma-separated corner names (default: every corner)")
     args = ap.parse_args(argv)
+    known = read_corners(args.limits)
+    names = args.corners.split(",") if args.corners else list(known)
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        ap.error(f"unknown corner(s) {', '.join(unknown)}; {args.limits} has {', '.join(known)}")
+    corners = [known[name] for name in names]
     out = Path(args.out)
     work = out / "work"
-    corners = args.corners.split(",")
+
     for dev, (pol, lengths) in DEVICES.items():
         for length in lengths:
             for corner in corners:
+                print(f"gm/ID {dev} L={length} at {corner['name']}", flush=True)
                 rows = gmid_table(dev, pol, length, corner, work)
-                write_csv(out / f"gmid_{dev}_L{length}_{corner}.csv", rows,
+                write_csv(out / f"gmid_{dev}_L{length}_{corner['name']}.csv", rows,
                           f"generated by oveflux/tables.py: {dev} W={W} um L={length} um "
-                          f"|VDS|={VDS} V at {corner}")
-    rows = delay_table(work)
+                          f"|VDS|={VDS} V at {corner['name']}")
+
+    print(f"inverter delay at {', '.join(names)}", flush=True)
+    rows = delay_table(corners, work)
     write_csv(out / "inv_delay.csv", rows,
               "generated by oveflux/tables.py: fan-out-1 inverter chain with 2 fF wire per stage")
     print(f"tables written to {out}")

@@ -106,15 +106,18 @@ module ovf_ctrl (
   // ---- bench start state, simulation only ----
   // With the plusarg +ovf_running (and +ovf_range=0|1), the controller starts as if EN had been
   // high for more than two frames with RANGE at that level, at the last cycle of a frame: the
-  // first CLK edge starts frame 0. The conv benches start this way from the analog operating
-  // point; EN's own start-up (reset, synchronisers, two frames without VALID) is the RTL bench's.
-  int start_range;
+  // first CLK edge starts frame 0. With +ovf_idle=N it starts N cycles earlier in the idle part
+  // of the frame, so that the analog blocks settle first. The conv benches start this way from
+  // the analog operating point; EN's own start-up (reset, synchronisers, two frames without
+  // VALID) is the logic bench's.
+  int start_range, idle;
   initial
     if ($test$plusargs("ovf_running")) begin
       if (!$value$plusargs("ovf_range=%d", start_range)) start_range = 0;
+      if (!$value$plusargs("ovf_idle=%d", idle)) idle = 0;
       {rst_n, en_m} = 2'b11;
       {rg_s, rg_m}  = {2{start_range[0]}};
-      cyc      = LAST;
+      cyc      = LAST - 6'(idle);
       CNT_CLR  = 1'b0;
       RAMP_RST = 1'b1;
       TDC_EN   = 1'b0;

@@ -184,3 +184,30 @@ def test_trim_for_full_scale_uses_magnitude():
 def test_trim_for_full_scale_rejects_non_integer(bad):
     with pytest.raises(cal.CalibrationError, match="trim code 16"):
         cal.trim_for_full_scale(lambda t: bad)
+
+
+def test_model_error_of_a_known_pair():
+    tr = {0.3: 100, 0.5: 130, 0.75: 170, 1.0: 210, -0.3: -100, -0.5: -130, -0.75: -170, -1.0: -210}
+    same = dict(tr)
+    assert cal.model_error_pct(tr, same) == 0.0
+    # the model reads +0.3 FS two codes high: 2 codes of 80 a half FS is 1.25 % FS
+    model = dict(tr)
+    model[0.3] = 102
+    assert cal.model_error_pct(tr, model) == pytest.approx(1.25)
+    assert cal.model_error_pct(model, tr) == pytest.approx(1.25)
+    # a larger miss on the negative side is the one reported, in either order
+    model[-0.75] = -174
+    assert cal.model_error_pct(tr, model) == pytest.approx(2.5)
+    assert cal.model_error_pct(model, tr) == pytest.approx(2.5)
+
+
+def test_model_error_needs_every_test_field():
+    tr = {0.3: 100, 0.5: 130, 0.75: 170, 1.0: 210, -0.3: -100, -0.5: -130, -0.75: -170, -1.0: -210}
+    model = dict(tr)
+    del model[-0.3]
+    with pytest.raises(cal.CalibrationError):
+        cal.model_error_pct(tr, model)
+    model = dict(tr)
+    model[0.75] = "x"
+    with pytest.raises(cal.CalibrationError):
+        cal.model_error_pct(tr, model)

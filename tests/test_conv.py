@@ -1,7 +1,13 @@
 """Known-answer tests of the conv benches' own measurement code (oveflux.conv)."""
 import pytest
 
+import sys
+from pathlib import Path
+
 from oveflux import conv
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import conv_run  # noqa: E402
 
 
 def levels_of(code, vdd=1.8, lo=0.02, hi=None):
@@ -77,4 +83,4 @@ def test_convert_without_signoff_environment_fails(monkeypatch):
     for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(k, raising=False)
     with pytest.raises(conv.ConvError, match="SIGNOFF_HEADER"):
-        conv.convert(10)
+        conv_run.convert(10)

@@ -1,9 +1,14 @@
 """Known-answer tests of oveflux.trim (the trim search bench's own measurement)."""
 import math
+import sys
+from pathlib import Path
 
 import pytest
 
 from oveflux import trim
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import trim_run  # noqa: E402
 
 
 def test_bits_of_known_codes():
@@ -54,29 +59,29 @@ def test_shrink_needs_three_passes():
 
 def test_nominal_header_switches_mismatch_off():
     text = "* tt\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=3\n"
-    out = trim.nominal_header(text)
+    out = trim_run.nominal_header(text)
     assert ".param MC_MM_SWITCH=0" in out
     assert ".param MC_MM_SWITCH=1" not in out
-    assert trim.nominal_header("* tt\n.param MC_MM_SWITCH=0\n") == "* tt\n.param MC_MM_SWITCH=0\n"
+    assert trim_run.nominal_header("* tt\n.param MC_MM_SWITCH=0\n") == "* tt\n.param MC_MM_SWITCH=0\n"
     with pytest.raises(trim.TrimError):
-        trim.nominal_header("* tt\n.param MC_PR_SWITCH=0\n")
+        trim_run.nominal_header("* tt\n.param MC_PR_SWITCH=0\n")
 
 
 def test_deck_drives_the_code_on_the_pins():
-    text = trim.deck("/h.spice", "/n.spice", 1.8, 16, 8.5e-9, loop=19e-9)
+    text = trim_run.deck("/h.spice", "/n.spice", 1.8, 16, 8.5e-9, loop=19e-9)
     assert ".param b0=0 b1=0 b2=0 b3=0 b4=1\n" in text
-    assert text.index(f".include {trim.FIXTURE}") < text.index(".param b0=")
-    fixture = trim.FIXTURE.read_text()
+    assert text.index(f".include {trim_run.FIXTURE}") < text.index(".param b0=")
+    fixture = trim_run.FIXTURE.read_text()
     for k in range(5):
         assert f"Vtr{k} tr{k}0 0 {{b{k}*vdd}}\nRtr{k} tr{k}0 TRIM{k} 1k" in fixture
-    assert ".param b0=1 b1=0 b2=1 b3=0 b4=0\n" in trim.deck("/h.spice", "/n.spice", 1.8, 5, 8.5e-9, loop=19e-9)
+    assert ".param b0=1 b1=0 b2=1 b3=0 b4=0\n" in trim_run.deck("/h.spice", "/n.spice", 1.8, 5, 8.5e-9, loop=19e-9)
     assert "trim0 trim1 trim2 trim3 trim4 ovf_tdc_loop" in text
-    assert all(f"width_{n} = $&w{n}" in text for n in range(trim.FIRST_PASS, trim.LAST_PASS + 1))
+    assert all(f"width_{n} = $&w{n}" in text for n in range(trim_run.FIRST_PASS, trim_run.LAST_PASS + 1))
     assert "tran 0.2n 1.525e-07 0 2n" in text
-    start = trim.deck("/h.spice", "/n.spice", 1.8, 16, 8e-9)
+    start = trim_run.deck("/h.spice", "/n.spice", 1.8, 16, 8e-9)
     assert "width_" not in start and "tran 0.2n 1.7e-07 0 2n" in start
     with pytest.raises(trim.TrimError):
-        trim.deck("/h.spice", "/n.spice", 1.8, 40, 8.5e-9)
+        trim_run.deck("/h.spice", "/n.spice", 1.8, 40, 8.5e-9)
 
 
 def test_search_finds_the_code_of_a_model_die(tmp_path, monkeypatch):
@@ -91,8 +96,8 @@ def test_search_finds_the_code_of_a_model_die(tmp_path, monkeypatch):
         dw = 2e-12 * code + (9e-12 if mismatch else 0.0)
         return 19e-9, dw, 1.5
 
-    monkeypatch.setattr(trim, "measure", fake_measure)
-    figures, reads = trim.search(tmp_path, str(header), "/n.spice", 1.8)
+    monkeypatch.setattr(trim_run, "measure", fake_measure)
+    figures, reads = trim_run.search(tmp_path, str(header), "/n.spice", 1.8)
     assert figures["dw_nom_ps"] == pytest.approx(32.0)
     assert figures["dw_mid_ps"] == pytest.approx(41.0)
     # 2 code + 9 nearest 32: code 11 or 12 (31 and 33 ps); the tie goes to the code nearer 16
@@ -108,6 +113,6 @@ def test_search_finds_the_code_of_a_model_die(tmp_path, monkeypatch):
 def test_search_fails_when_the_nominal_die_does_not_shrink(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.param MC_MM_SWITCH=0\n")
-    monkeypatch.setattr(trim, "measure", lambda *a, **k: (19e-9, -1e-12, 1.0))
+    monkeypatch.setattr(trim_run, "measure", lambda *a, **k: (19e-9, -1e-12, 1.0))
     with pytest.raises(trim.TrimError):
-        trim.search(tmp_path, str(header), "/n.spice", 1.8)
+        trim_run.search(tmp_path, str(header), "/n.spice", 1.8)

@@ -1,6 +1,6 @@
 # ovf_amp: design note (first cut)
 
-`ip/amp.sp`, subcircuit `ovf_amp VDD VSS INP INN OUTP OUTN VRC RANGE IB` (doc/blocks.md).
+`ip/amp.sp`, subcircuit `ovf_amp VDD VSS INP INN OUTP OUTN VRC RANGE IB EN` (doc/blocks.md).
 Schematic only; the amplifier is not part of the drawn core.
 
 ## What it is
@@ -132,3 +132,62 @@ ip/gm.sp), drains on VDD; the sensor's 2 kOhm a side; VRC through 20 kOhm / 4 pF
 - Offset was run with 30 samples at three corners; the specification's offset row (whole front
   end) is another bench's.
 - No layout; wire loads are estimates.
+
+## Further sizing details
+
+- The second-stage sinks are separate instances, three units a side. Their current follows IB,
+  so the unit count is set at ff_hot's 7.1 uA (see IB dependence above).
+- The loads' gm/ID (8.1 tt, 10.1 ss_cold, 6.9 ff_hot) comes from benches/amp_sweep.sp, because
+  the tables stop at L = 2 um. They sit under a VSD equal to VSG(M2), 0.45 V at ff_hot.
+- All four load halves hang on the CMFB's VCM. With a fixed share a false operating point held
+  the outputs near 0 V at ss_cold (amp-cm-latch.md). With no fixed share, a low output CM always
+  turns the loads off and lets the pair pull N1A/N1B down, so the loop recovers.
+- Rz is res_high_po_0p35 l=5 at 1.0 kOhm/um.
+- The output resistors are res_high_po_1p41 l=1, about 510 Ohm at tt (221 Ohm head and 288 Ohm
+  body), a 1 GHz corner with the 0.3 pF load.
+- The CMFB loop runs: CM up, CMS up, more current in MC1, VCM down, more load current, N1 up,
+  less M2 current, CM down. Without degeneration its crossover sat at 0.75 MHz against the VCM
+  pole near 1.3 MHz (PM_cm 58 deg at ff_hot; 72 deg with it). VGS 0.58 V and 50 mV across the
+  degeneration leave CTAIL 0.17 V at ss_cold. The CMFB pair's offset only moves the output CM
+  (1 mV at CMS is 1.3 mV of CM).
+- Rin is res_high_po_1p41 l=76.8 (221 Ohm head and 230.7 Ohm/um body at tt), with its gate at
+  the VG end. Rf units are l=85.5 (20 kOhm).
+- The gates' on-resistance in place is 154 Ohm at worst over the sensor's CM range at ss_cold and
+  38 Ohm at tt (amp_dc, ron_*). Gain 10 reads (200k + Ron)/(20k + Ron), 0.4-0.7 % low, and the
+  calibration takes it.
+- Wire estimates: 100 um on VGA/VGB (the three gates and the pair), 50 um on N1A/N1B, VCM and
+  CMS, 200 um on each output to the transconductor's gates.
+
+## What the benches measure
+
+Every amplifier bench but amp_sweep and amp_lgcheck uses the fixture of benches/amp_dc.sp: the
+sensor as a 10 mV/mT differential source at a CM of 0.9 V behind 2 kOhm a side (plain resistors,
+because the sensor is a bench model), the transconductor's input pair as the load, VRC at 0.8 V
+through the 20 kOhm / 4 pF VREF branch, and IB of 5 uA from VDD.
+
+- **amp_dc** prints supply_ua, cm_out (gain 1) and cm_out_g10, gain_g1 and gain_g10 over +-full
+  scale at the sensor, the gates' on-resistance over the sensor's CM range (ron_in_*, ron_sw_*,
+  Ohm), and the least saturation margin |VDS|-|VDSAT| of every device kind at both gains and both
+  ends of the CM range (sat_margin_min_mv). The supply current is VDD's less the 20 uA that the
+  load pair's sinks draw. The sensor's differential voltage is 2 x vdif, so full scale is
+  +-100 mV at gain 1 and +-10 mV at gain 10. The on-resistance is 1/(gds_n + gds_p) of each
+  gate's two devices, since the gates carry almost no DC current.
+- **amp_offset** runs with mismatch samples at zero field. vos_amp_mv is the amplifier's own input
+  offset, v(VGA)-v(VGB) with the loop closed (the differential virtual-ground error, gain error
+  under 0.5 %). vos_sens_g1_mv and vos_sens_g10_mv are the output offset over the gain, referred
+  to the sensor. They include the Rin/Rf mismatch acting on the CM step between the sensor's
+  0.9 V and the output's 1.03 V. The budget is 2 mV at 3 sigma for the amplifier's own offset.
+  A sample takes 0.8 s, 30 samples 11 s on one core.
+- **amp_settle** holds the field at +1 mT (10 mV at the sensor: 10 mV out at gain 1, 100 mV at
+  gain 10, the full scale of the +-1 mT range). RANGE rises at 5 us and falls at 30 us with 1 ns
+  edges through 1 kOhm. Settled means within 0.1 % of full scale (100 uV differential) of the
+  value at the end of each window, for good. The budget is 20 us, because the suppressed frame
+  is 50 us. Settling to 100 uV needs reltol 1e-5: the default leaves 50-120 uV of numerical
+  ripple.
+- **amp_startup** ramps VDD and IB from 0 in 1 us (the bias block's own start-up is its bench's),
+  holds the field at +0.5 mT (5 mV), and switches RANGE high at 30 us. It shows that no false
+  operating point holds the outputs, since a low output CM starves the pair's tail at gain 1
+  (amp-cm-latch.md).
+- **amp_sweep** gives the sizing points beyond build/tables, which stop at L = 2 um: a
+  pfet_01v8_lvt of W=16 (2 fingers) at L=4 and 8, |VDS| = 0.6 V, with VSG, gm/ID and VDSAT at
+  2.5 uA, the load half's current (0.156 uA/um).

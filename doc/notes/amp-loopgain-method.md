@@ -36,3 +36,21 @@ margin 91 deg instead of 53); with the current injection reversed it is 1150.
 gbw_mhz is 11 times the differential crossover in gain 10 (feedback factor 20k/220k); it stands for
 the loaded open-loop unity-gain frequency while the Miller pole alone acts up to it (the gain-10
 phase margin of 85-87 deg says the other poles sit above about 3 MHz).
+
+## The benches
+
+benches/loopgain.sp uses the fixture of benches/amp_dc.sp: the sensor's 2 kOhm a side at a CM of
+vcm_sens (0.9 V; 0.8 and 1.0 V are checked with --at), the transconductor's nfet_01v8_lvt pair of
+20 um x 2 um biased as its source-coupled pair (two 10 uA sinks and R_deg), VRC through the
+20 kOhm / 4 pF VREF branch, IB of 5 uA and RANGE through 1 kOhm. Every measure starts from a
+sentinel and is checked before it is printed. Both gains take about 1 s of CPU at tt (eight AC
+analyses of 176 points, one thread).
+
+benches/amp_lgcheck.sp is the check above. Its loop is a VCCS of gm = 1 mS pulling node x
+(100 kOhm || 1 pF), a series Rs = 500 Ohm to y (1 pF), and R1 = 10 kOhm to node in
+(R2 = 10 kOhm || 2 pF), which controls the VCCS. Its return ratio is
+T = gm Zx Zy/(Rs + Zy) Zin/(R1 + Zin), with Zin = R2 || Cin, Zy = Cl || (R1 + Zin) and
+Zx = ro || Cx || (Rs + Zy). The deck measures it as loopgain.sp does and prints the worst
+relative error over 1 kHz to 1 GHz and both phase margins. A swapped injection, a wrong Rs or a
+sign slip gives errors of order 1. It has no supply: the corner's {vdd} only biases a lone
+resistor. It takes 0.1 s.

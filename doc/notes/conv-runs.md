@@ -13,7 +13,7 @@ costs 1-3 s of CPU at reltol 1e-4, and a conversion makes 50 (pedestal) to 205 p
 (`oveflux/conv.py`); conv1 no longer runs a whole frame for power (the power row
 is conv10's). The KLU solver gave the same code as the sparse one in 82% of the CPU time on one
 field (-0.05 FS at tt: 241 s against 295 s); it is not used until it has run every corner. The
-CI time stays above the plan's 30-minute aim (design review B1): a loop of fewer
+CI time stays above its 30-minute aim (design review B1): a loop of fewer
 passes (larger dW) or a smaller pedestal would shorten it, and both move the count budget.
 
 ## Solver options
@@ -121,3 +121,36 @@ that the device models are evaluated at least once every time point whatever byp
 coverage: fewer loop passes a field (a smaller pedestal or a larger shrink per pass, both limited
 by the loop's dead zone and mismatch), fewer edges a pass (a loop of fewer stages), or fewer
 fields. The rest phase costs 8 % and would need a shorter counting window in the controller.
+
+## The fixture
+
+`benches/conv_bench.inc` surrounds ovf_top for every conv deck, which sets the parameters vdiff
+and range_level. The supply comes through 0.5 Ohm. The sensor model is 10 mV/mT differential
+about 0.9 V behind 2 kOhm a side. VREF (0.8 V) comes through 1 kOhm, CLK (1 MHz, 1 ns edges)
+through 50 Ohm, and EN, RANGE and TRIM through 1 kOhm, with TRIM[4:0] held at the mid code 16.
+Each output pin is loaded as by a kit flip-flop's input and 50 um of wire (10 fF).
+
+## The first frame ran on an unsettled loop bias
+
+The model's block benches counted 197 at +1 FS at tt, where the conv bench had read 209 (sign-off
+run of commit b3c7dec). A copy of the front-end bench with the loop running, without the
+controller, also counted 197 for the same 10.65 ns pulse, so the model was right and the conv
+bench was not. Cause: the conv decks start from an operating point in which the co-simulated
+controller's outputs are still 0, so EN_A is low and the bias block is off. The controller then
+raises EN_A at once and starts frame 0 half a microsecond later, while the bias, and the loop's
+trim current with it, are still settling. The first frame's loop shrank about 6 % slower than a
+settled one.
+
+Fix: the controller's bench start state takes `+ovf_idle=N` and begins N idle cycles before the
+frame, and the conv benches use 8 (`IDLE_CYCLES` in `benches/conv_run.py`). At +1 FS, tt, 8 and
+20 idle cycles gave the same code (197) and the same pulse (10.652 ns), and 8 cycles cost about
+23 s of CPU a field (design runs on the working tree on top of commit 91390c7, one at a time:
+585 s and 619 s). Every conv figure before this fix carries the error; the sign-off run after it
+replaces them.
+
+## Output buffers of COUNT and VALID
+
+The eleven kit buffers on COUNT and VALID drove no analog node, so the co-simulation's bridge now
+drives those pins directly (`ip/ctrl_cosim.sp`). The +0.3 FS field at tt gave the same code (102)
+in 358 s of CPU against 408 s with the buffers, the two decks run side by side (design runs on
+the working tree on top of commit 91390c7).

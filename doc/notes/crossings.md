@@ -176,8 +176,8 @@ early (12.8 ns against 12.98-13.23 ns measured at tt).
 at every corner). The ramp's full-scale pulse follows poly R times MIM C, which is high here
 (S 6.32 ns, 1.33 times tt). The loop's shrink per pass follows fast devices at low supply (dW
 26.4 ps, 0.83 times tt). So the field share S/dW rises to 239 counts, against 149 at tt and
-112-160 at the sign-off corners. The fix is a loop that tracks the ramp, as the architecture's
-revision plans: starve the delay stages and the shrink pair from the VREF/R current, so that dW,
+112-160 at the sign-off corners. The fix is a loop that tracks the ramp. Starve the delay stages
+and the shrink pair from the VREF/R current, so that dW,
 dead zone and pedestal scale with R times C like S. The loop's MIM loads already follow C (loop
 delay 21.3 ns here against 16.5 ns at ff_hot_lv), but nothing in the loop follows R. A trimmed
 ramp capacitor would not help, because it moves every corner alike.

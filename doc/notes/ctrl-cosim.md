@@ -66,3 +66,23 @@ valid_seen = 1.
   first rising CLK edge with EN low. In ngspice they show as 0 V until then (0.5 us in the
   demo). In silicon the clear is asynchronous. A bench that tests reset holds EN low over at
   least one CLK edge.
+
+## The ctrl_demo bench
+
+`benches/ctrl_demo.sp` runs the controller RTL behind kit cells for five frames. Build the image
+with `make -C rtl`, then run `signoff sim` on a configuration that lists
+`ovf_ctrl_x = ip/ctrl_cosim.sp`, with `--corner tt`. Kit buffers, driven from sources through
+50 Ohm, stand in for the analog side: a burst of 25 pulses on Q2 a frame (100 MHz, 0.2 ns edges,
+Q2 low at the end), Q1 = 1 and Q0 = 0, so the magnitude is 25 x 8 + 2 = 202 when no falling edge
+of Q2 is missed. CLK rises at 0.5 us + k us. EN rises at 3.2 us and is released two edges later
+(4.5 us), so cycle k of frame n starts at 4.5 + 50n + k us. Frames 0 and 1 give no VALID.
+
+| frame | latch | inputs | expected |
+|---|---|---|---|
+| 2 | 122.5 us | SIGN = 1 | count_f2 = 202 |
+| 3 | 172.5 us | SIGN = 0 | count_f3 = -202 |
+| 4 | 222.5 us | SIGN = 0, LOOP_ACT high | count_f4 = -511 (over range) |
+
+The bench also prints valid_pulses (3), valid_early_v (the highest VALID before frame 2, about
+0 V), first_valid_us (122.5) and valid_seen = 1. COUNT is decoded from the ten output levels
+0.5 us after each VALID rise.

@@ -1,6 +1,9 @@
 # Controller RTL (rtl/ovf_ctrl.sv)
 
-Frame, mode changes and ports as in `architecture.md`. Choices made in the RTL:
+The controller runs a frame of 50 CLK cycles (CLK = 1 MHz, 20 kS/s). CNT_CLR and RAMP_RST are
+high at cycle 0, the ramps are released at cycle 2, TDC_EN falls at cycle 17, and COUNT and
+VALID are latched at cycle 18. The header of `rtl/ovf_ctrl.sv` gives the whole schedule and the
+ports. The choices made in the RTL are:
 
 - **Reset.** EN is the only reset, and there is no power-on reset input. EN low clears every flop at
   once (asynchronous assertion). The release passes a two-flop synchroniser, whose output is

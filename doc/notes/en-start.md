@@ -49,3 +49,9 @@ The inverter-loop run printed its lowest levels before the outside-window figure
 the time after the supply ramp; the values above come from its saved waveforms, analysed again
 with the bench's final measures. An earlier ff_hot run (01:27) printed the same figures as the
 02:20 run.
+
+## Pass criteria
+
+Every counting window must hold exactly one falling edge, its own conversion pulse
+(extra_in = 0). pulse_min_in_v and pulse_min_out_v catch dips that stop short of VDD/2. The bench
+takes 13.5 CPU minutes at tt on one thread.

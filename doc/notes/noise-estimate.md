@@ -91,3 +91,36 @@ bench's replica must be changed to this stage before its loop figures apply to i
 (tdc-trim.md). Their resistor and DAC noise is not modelled in `benches/noise.sp`, whose loop part
 is still the delay stage's replica. The sign-off run of commit b3c7dec, with the trimmed loop,
 gave the same in_noise_uT as before (61.9 / 75.2 / 53.3 uT), because that part is unchanged.
+
+**How the deck works.** ngspice has no periodic noise analysis, and its devices are silent in a
+transient, which is why the bench uses .noise. The grid runs from 10 Hz to 10 GHz; below 10 Hz
+the offset and drift rows take over. in_noise_uT is the root sum of squares of chain_uT (sensor
+to ramps in one piece, bias included), comp_uT, ref_uT and loop_uT, while amp_uT, gm_uT and
+mirror_uT split chain_uT. Every ideal source of a block fixture takes its value from the chain's
+own operating point. The deck's steps are:
+
+- Time terms are referred at full scale. The pulse tB - tA = T0/(1 - x) - T0/(1 + x) has the
+  slope dW/dx = T0 (1/(1 - x)^2 + 1/(1 + x)^2), with x = di/I at 1 mT from the chain's gain.
+- A noise current i_n moves a ramp's crossing by q/(K I), q being its charge over the ramp time
+  T0. The variance of q is the spectrum weighted by T0^2 sinc^2(pi f T0), integrated by
+  trapezoids. Above 1/T0 the weight takes the sinc's mean envelope 1/(2 (pi f T0)^2), because
+  the grid cannot follow its lobes (window_check, the weight's integral times 2 T0, should read
+  1). Both ramps run for about T0 near zero field, so the field error is the charge over T0
+  times the chain's gain d(iA - iB)/dB. At full scale the sides' times differ by 10 %, which
+  moves these terms by 2 %.
+- The comparator takes the same sinc weight with T equal to its delay, cut at its first null.
+  Each side's jitter is that noise over its ramp's slope. One comparator is held at its trip
+  point by a noiseless loop (INP follows OUT's distance from VDD/2), with the noise source in
+  that loop, so inoise is the comparator's own input noise.
+- The VREF branches' difference moves the pulse at any field. The pin's common noise moves it by
+  the difference of the two slopes' inverses at full scale. The ramp currents' common mode (the
+  bias currents, and a share of each mirror's own noise) scales the full-scale pulse.
+- A loop edge moves by q/I, with q the noise charge over an effective time T and I the edge's
+  current at the trip voltage. T is set so that a static noise current of gm x 10 mV moves the
+  edge as much as 10 mV more drive on the driving device moves it in the deck's stage chains:
+  T = (dt/dV) I / gm. Rising and falling edges are driven by different devices, so they are
+  taken as independent. Noise above 1/(n T_loop) adds over the n passes as a random walk
+  (loop_walk_uT). Noise below it moves every pass alike and changes the shrink per pass
+  (n^2 times, the weight n^2 w(f; n T_loop): loop_slow_uT).
+- The analog block sits at rest for its VREF network, with the pin through 1 kOhm as on the
+  board.

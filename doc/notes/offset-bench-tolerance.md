@@ -19,3 +19,17 @@ reltol 1e-5 (diode -546 / -545 uT/mV, unit 142 / 143, pair -104 / -104, comparat
 sample at tt (30 samples, `--samples 30 -j 2`), against 9.9 s at the default tolerance on the
 first cut's mirrors. Use the same tolerance
 in any deck that measures a time difference between the two sides.
+
+## The bench
+
+`benches/offset.sp` runs the front end through the comparators, the pulse former and its sign
+arbiter with mismatch, one sample a run. Every block is the converter's own (ovf_analog), with
+the loop held at rest (TDC_EN low) and the counter cleared. RAMP_RST comes from the bench with
+100 ps edges through 50 Ohm. The bench applies zero and half-scale field on each range. The
+offset is the field at which the signed time difference of the two comparators' crossings
+(tB - tA, positive when ramp A is faster) passes zero, taken from the line through the two
+fields:
+
+    offset = -dt(0) x B_half / (dt(half) - dt(0))
+
+A sample takes 10.6 s of CPU at tt (30 samples, 317 s).

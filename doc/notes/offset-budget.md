@@ -57,7 +57,7 @@ The largest devices now, at ss_cold (uT/mV, sigma(Vth) in mV, sigma in mT):
 | transconductor sinks XMSP, XMSN | NMOS 20/20 | 365 | 0.17 | 0.061 each |
 | amplifier input pair XM1A, XM1B | lvt NMOS 150/2 | 196 | 0.32 | 0.062 each |
 
-Against the plan's shares at ss_cold (3 sigma, % of full scale): mirrors 7.4 % (7 %),
+Against the budgeted shares at ss_cold (3 sigma, % of full scale): mirrors 7.4 % (7 %),
 transconductor 4.4 % (6.5 %), comparators 8.9 % (6 %), amplifier 3.8 % (3 %), all 12.9 % plus
 a mean of 0.6 %. The 30-sample run, which the row judges, gives 11.2 % plus 0.6 %.
 
@@ -77,3 +77,19 @@ gives -1.05 .. 1.12 mT (10 mT range) and -0.25 .. 0.26 mT (1 mT range).
   about 60 % of its variance. In `benches/comp_mc.sp` (40 mV/ns) the delay rose from 1.46 to
   1.68 ns (tt) and from 1.77 to 2.11 ns (ss_cold) at 2/0.5 um, and to 2.78 and 3.72 ns at
   2/1 um, so neither was kept.
+
+## Transconductor sizes (ip/gm.sp)
+
+The differential current is di = (INP - INN)/(R_deg + 2/gm), 105 kOhm at tt (di/I = 0.097 at
++100 mV). The tail is VREF/R_B of the same res_high_po, so di/I is a resistor ratio.
+
+- Tail diode and the two 10 uA sinks: nfet_01v8 W=20 L=20 (400 um^2 each, sigma(Vth) 0.17 mV),
+  because the sinks' mismatch is a direct offset term (300-360 uT/mV). The W/L is the first
+  cut's 12/12, so gm/ID 6-7 and VDSAT 0.2 V, below the 0.45 V that the pair's sources give them
+  at ss_cold. nfet_01v8 has no model bin at L=24.
+- Pair: nfet_01v8_lvt W=40 L=1 (40 um^2, sigma(Vth) 0.86 mV) at 0.25 uA/um, in weak inversion.
+  Twice the first cut's width moved di/I by under 0.5 %. Its offset is input-referred, 100 uT/mV
+  on the 10 mT range.
+- Degeneration: res_high_po_0p35 at 1.0 kOhm/um, two halves of 41.2 um about a centre tap, for
+  di/I = 0.097 at 100 mV (benches/ramp_comp.sp, tt). With 38.7 um (di/I 0.102) the full-scale
+  pulse reached the loop's curved top at ff_hot (cal-error-ff.md).

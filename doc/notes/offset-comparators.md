@@ -13,7 +13,7 @@ of comparator threshold at the full-scale slope: the first cut's comparators (`i
 nfet_01v8_lvt pair of 6/0.5 um, PMOS loads of 2/0.35 um and a second stage whose trip point
 follows its PMOS against the load) carry several mV of threshold mismatch each, and their delay
 mismatch adds to it. The transconductor (pair 20 um^2, sinks 144 um^2) and the ramp mirrors
-(20 um^2 units) are budgeted at 0.4 and 0.2 mT together (architecture.md).
+(20 um^2 units) are budgeted at 0.4 and 0.2 mT together.
 
 **Fix (next cut).** A comparator with a resistor-loaded, cascoded preamplifier ahead of its gain
 stage (pair 12/1 um, no PMOS in the preamplifier) was sized outside this cut: in a design bench

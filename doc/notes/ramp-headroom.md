@@ -45,3 +45,35 @@ triode at ff_hot, since its VDS is the diode's |VGS| less the diode's own VDS.
 input cascode 21 mV at ff_hot (W=1.6 gave 112 and -22 mV). The input cascode in triode only
 moves the diode's VDS against the outputs', a ratio error common to both sides, small with
 L=10 units.
+
+## Present sizes (ip/ramp.sp)
+
+The crossing time is T0 = C_node x VREF/(K x I) with K = 4. C_node (MIM, comparator gate,
+junctions and wire) is set from whole-converter runs for a full-scale count near 210 at tt: four
+MIM units of 11.25 x 11.25 um a side (0.25 pF each at 2 fF/um^2) gave +-211 in conv10 (reltol
+1e-4 with KLU), against +-204 with 11 x 11 um. The units are placed common-centroid with side B.
+
+- Cascode bias: 5 uA into an NMOS diode, mirrored 1:1 to pull from a narrow PMOS diode.
+  VCP = VDD - |VGS(W=2 L=2 at 5 uA)| leaves the mirror devices 80-115 mV of VDS above their
+  VDSAT at +-2 FS, and the input cascode 21 mV at ff_hot, its least. W=1 left the units 190 mV
+  but put that cascode 117 mV into triode at ff_hot, where the units' VDSAT reaches 0.31 V. The
+  bias takes the VREF/R-law copy because it tracks the transconductor's tail current (the first
+  cut above).
+- Output units: pfet_01v8_lvt W=60 L=10 (600 um^2, sigma(Vth) 0.57 mV), 10 uA at 0.17 uA/um,
+  gm/ID 6.7 (tt) and 8.6 (ss_cold), VDSAT 0.25 and 0.18 V. The diode is the same W/L at four
+  times the area, because its Vth error moves all four outputs. It then weighs as much as the
+  four units' own errors together, 0.27 % of current a side (1 sigma, tt).
+- DP carries 4800 um^2 of gate. The mirror settles to 1 % in 1.3 us after a full-scale step at
+  its input (15 ns with 20/1 units), well inside a 50 us frame.
+- The output cascode is one W=80 device (four units' worth) at L=0.5, because its mismatch only
+  moves VDS.
+- The reset switch (W=2 L=0.15) holds the ramp within about 50 mV of VSS against 44 uA.
+
+## The headroom bench
+
+benches/headroom.sp holds the ramps at 0.9 V, above VREF and the top of their useful swing, and
+sets one operating point at +2 FS. Side A then carries I + 2di and side B I - 2di, and each
+figure is the lesser of the two sides, so -2 FS is the mirror image. The transconductor's
+inputs sit at the amplifier's output CM (1.04 V at every corner in benches/amp_dc.sp) +- the
+input. It prints the least margin of each stack and of all (min_margin_mv), the output unit's
+gm/ID and VDSAT, DP and VCP. Run it with --schematic, because it reads device parameters by name.

@@ -68,3 +68,43 @@ at VDS = VDD/2 is 131 uA at fs 85 C against 100 uA at sf 85 C).
    at tt) leave no room for twice full scale plus a pedestal; 2.2 FS by the rule above holds, but
    a pedestal of 1.36 dead zones makes twice full scale latch. About 40 stages (about 110
    transistors) would fix it; measured once outside the netlist: doc/notes/tdc-settling.md.
+
+## The loop benches
+
+`benches/loop_fixture.inc` gives every loop deck the bias block that feeds the loop's IR and the
+TRIM pins through 1 kOhm. Its parameters b0..b4 are the TRIM bits, at the mid code 16 unless the
+deck alters them.
+
+**tdc** runs the loop and the first three counter stages, loaded as in the converter. PULSE_N
+comes from a kit inverter (sky130_fd_sc_hd__inv_2) fed by a 100 ps-edged source through 1 kOhm,
+with the 10 fF wire of ip/analog.sp. TDC_EN and CNT_CLR come from kit buffers, as from the
+controller. CNT carries the counter and 5 fF of wire, and Q0-Q2 and LOOP_ACT each drive a kit
+buffer (the controller's input crossing). One deck makes five transients:
+
+1. An 8 ns pulse gives the loop delay (CNT fall to fall) and a first shrink estimate.
+2. Runs 2-4 send pulses of 0.40, 0.48 and 0.56 loop delays, where the shrink per pass is flat,
+   and count each to the end. dw_ps is the count slope (least squares over the measured PULSE_N
+   widths), dead_ps the width at which the fitted line gives a zero count, and nl_counts the
+   middle count's distance from the line of the outer two. After each pulse dies, the loop must
+   be at rest (CNT and FB high, LOOP_ACT low) and the counter must hold the count modulo 8. The
+   count is the number of CNT falling edges, corrected to the counter's own three bits where a
+   last, marginal pass reached one and not the other. runt_fix counts the runs that needed it
+   (0 or 1 of the 3 in the runs so far).
+3. Run 5 sends a pulse of 5 x 205 dW, five full scales on the time axis that follows dW.
+   LOOP_ACT must be high three loop delays after PULSE_N has returned (latched_act =
+   LOOP_ACT/VDD). TDC_EN then falls, and two loop delays later the loop must be at rest
+   (en_rest_ok).
+
+Its figures are loop_ns, dw_ps, dead_ps, fs_ns, count_1..3, width_1..3_ps, nl_counts, rest_ok,
+runt_fix, latched_act and en_rest_ok.
+
+**tdc_trial** is the trial above, with the same loads and drivers as tdc. The full-scale pulse
+at ss_cold is 1.2 FS_tt, so the deck sends 2 x 1.2 x 6.52 = 15.6 ns. It prints width_ps, count,
+loop_ns, dw_early_ps (passes 3-23), dw_late_ps (passes 60-80), dead_ps (the width less count x
+dw_late), loop_over_pulse (the loop delay over the input width, at least 1.1 for a 2 FS pulse,
+that is a loop of at least 2.2 FS), rest_ok and q_ok (the counter agrees with the CNT edges
+modulo 8).
+
+**tdc_fs** sends one full-scale conversion's worth of passes at tt (about 205) to measure the run
+time. Its input is 205 dW plus the dead zone at tt (dW 31.8 ps and a dead zone of 4.48 ns from
+tdc): 11.0 ns. It has the loads, drivers and figures of tdc_trial.

@@ -72,3 +72,41 @@ At tt dW stays within 2 % from 6.5 to 10 ns. Below about 0.3 loop delays it rise
 
 The trim covers dW from -2 to 64 ps at tt. The delay stages' own spread is far wider (sigma about
 150 to 250 ps), so most samples stay out of the trim's reach. That is open (tdc-mismatch.md).
+
+## Netlist details (ip/tdc_loop.sp)
+
+The loop follows "Magnetic-field-to-digital converter using PWM and TDC techniques" (Kuo, Chen
+and Liu), section 2.3. Half B repeats half A gate for gate with the opposite pulse polarity, so
+every skew common to both halves cancels. The shrink per pass is the trim current that speeds up
+HA's RC fall and not HB's.
+
+- Entry NAND: FB on the top of the stack, an nfet 0.84/0.15 pair (two in series act as one 0.42)
+  and pfet 0.84/0.15. It is a fast gate (tens of ps), so its own skew is small, and its twin in
+  half B cancels what is left (gmid_nfet_01v8_L0.15_tt: 422 uA/um at 1.8 V;
+  gmid_pfet_01v8_L0.15_tt: 124 uA/um). The enable NAND has the same sizes, with N1 on top and
+  TDC_EN below.
+- The DAC units are W 0.42, L 6.4, one of XDD's 82 fingers each, and each group is switched by
+  its TRIM bit into TA. XKA is lvt, so TA sits about 0.2 V up. It holds the units' drains still,
+  and HA never sees their capacitance, which changes with the code. SA takes its current from HA
+  only while N2 is high and A0 has not yet risen, and from VDD while N2 or A1 is low. The units'
+  channel charge takes tens of ns to rebuild at 1 uA, and would make the shrink depend on the
+  pulse width.
+- XA (nfet 0.84, pfet 2.52 at L = 0.15) switches at 0.89 V at tt, 0.46-0.52 VDD at the corners.
+- Delay stages: nfet 0.42/0.5 and pfet_01v8_lvt 1.0/0.5, about balanced at 1:2.4
+  (gmid L0.5 tt: 196 uA/um N, 80 uA/um P lvt; inv_delay tt L=0.5 0.42/0.84: 222 ps at fan-out 1).
+  Each output is loaded by a 5.8 x 5.8 um MIM (67 fF), for about 1.2 ns a stage.
+- A7 carries a 0.75 x 0.75 um MIM that stands for FB's LOOP_ACT tap gate (0.126 um^2, about
+  1.1 fF).
+- The trim reference XDD takes IR, 5 uA of VREF/R from the bias block.
+- CNT comes from two inverters on N2. The first is minimum, so the loop node sees about 1 fF, and
+  the second is twice as wide to drive the counter's clock input and the wire. The same first
+  inverter sits on N2B so that the halves stay twins. LOOP_ACT = NOT FB is a static level while
+  the loop is latched (FB held low).
+
+## The trim bench
+
+`benches/tdc_trim.sp` has the loads and drivers of benches/tdc.sp, with the bias and TRIM pins
+from benches/loop_fixture.inc. Run 1 (code 16, an 8 ns pulse) gives the loop delay. Runs 2-4
+send a pulse of 0.45 loop delays at codes 0, 16 and 31, and the shrink per pass comes from the
+widths at N2 on passes 2 and 9. It prints loop_ns, dw_c0_ps, dw_c16_ps, dw_c31_ps and step_ps
+(the mean step from code 0 to 31). It takes about 45 CPU seconds at tt.

@@ -1,0 +1,22 @@
+# Sensitivity drift over temperature
+
+The drift bench (`benches/drift.py`, stretch row `drift`) takes the model's parameters from the
+block benches at -40, 27 and 85 C, at typical process and 1.8 V, converts +-0.5 and +-1 FS on the
++-10 mT range on the model, and compares the counts per full scale of each sign (the slope of the
+two-point line) with those at 27 C. With the 27 C calibration held, that change is the gain error
+that you would see. The block benches run without their dead-zone and latch searches here (a
+slope needs neither), which keeps the bench to about three loop runs a temperature.
+
+## Check on transistors at 85 C
+
+The whole converter on transistors (core extracted) at tt, 1.8 V, 85 C converted +-0.5 and +-1 FS
+once, outside CI (`signoff sim benches/drift_check.toml conv10 --corner tt_hot`, working tree on
+top of commit 91390c7, 36 CPU minutes). Against the codes of the sign-off run of commit b3c7dec at
+27 C (the same circuits apart from comments and the amplifier's power-down switches):
+
+| figure | 27 C | 85 C | change |
+|---|---|---|---|
+| code at +0.5 / +1 FS | 133 / 209 | 134 / 211 | |
+| code at -0.5 / -1 FS | -132 / -208 | -133 / -211 | |
+| counts per FS, positive | 152 | 154 | +1.3 % |
+| counts per FS, negative | 152 | 156 | +2.6 % |

@@ -1,0 +1,34 @@
+# Real-number model and its parameters
+
+`model/ovf_model.sv` is the analog part as equations, in front of the controller's RTL. Each
+conv bench measures its parameters with short block benches at its own corner, at the conv runs'
+solver settings, and then converts its own fields on the model in Icarus
+(`benches/model_blocks.py`, `oveflux/model.py`). The bench prints the parameters as
+`model_<name>`, the fit residuals as `model_fit_<name>`, the model's codes as `model_code_<field>`
+and `model_err_pct`, the largest difference between the model's and the transistors' calibrated
+fields at +-0.3 and +-0.75 FS, each calibrated by its own two-point lines.
+
+## Equations and where each parameter comes from
+
+| stage | equation | parameters | block bench |
+|---|---|---|---|
+| sensor and amplifier | v = G (S B + Vos) | `gain_r0`, `gain_r1` (G), `sens_v_per_mt` (S = 10 mV/mT), `vos_v` (0, or a mismatch sample) | `dc10`, `dc1`: operating points of sensor, bias, amplifier, transconductor and core at 11 fields up to 1.2 FS, both ranges |
+| transconductor and mirrors | x = k1 v + k3 v^3, held at the cubic's turning point and at +-x_max | `gm_k1`, `gm_k3`, `gm_xmax` | the split from the two ramps' slopes in the five ramp races (`front*`), against the amplifier output at each; x_max from the transconductor's currents at 5 FS |
+| ramps | I_A = I_r (1 + x), I_B = I_r (1 - x), slope s = I / C | `ramp_ia_a`, `ramp_ib_a` (4 times half the tail at zero field), `ramp_ca_f`, `ramp_cb_f` (I_r over each ramp's slope at zero field) | `front*`: each ramp's slope between 0.3 and 0.6 V |
+| comparators | t = C Vref / I + d0 + d1 / s after RAMP_RST falls | `vref_v`, `comp_d0a_s`, `comp_d0b_s`, `comp_d1_v` | `front*`: CA and CB crossings at five fields (-1 to 1 FS), one least-squares fit with a d0 a side and a common d1 |
+| pulse former | w = abs(t_A - t_B) + pedestal, SIGN = (t_A < t_B) | `ped_s` | `front*`: PULSE_N's width less the comparators' skew, mean of five fields |
+| loop | u_0 = w, u_k+1 = u_k - dw(u_k), dw(u) = dw0 + dw1 u + dw2 u^2; pass k counted while u_k > w_dead, one pass every loop delay; latched when w >= w_latch | `dw0_s`, `dw1`, `dw2_per_s`, `w_dead_s`, `loop_s`, `w_latch_s` | `loop_long`: the pulse former, loop and counter fed comparator edges 1.1 FS apart, the width at N2 of every counted pass (the law is fitted up to the tail, where the pulse collapses); `loop_dead0`, `loop_dead1`: the smallest pulse and half a pass more, counted to the end (the dead zone is the threshold that gives the three runs their counts); `loop_latch*`: a bisection for the widest pulse that still shrinks |
+| counter and controller | 3-bit ripple counter, then the RTL's upper counter, saturation at 511 and sign | none | the RTL itself |
+
+The loop's dead zone is not sharp. Below about 5.5 ns at tt the shrink per pass rises from
+32 ps to several nanoseconds within ten passes, and the pulse collapses. The model replaces that
+tail by the threshold `w_dead_s` on the smooth law, chosen so that the long run and the two
+short runs count what the transistors counted (`model_fit_dead_count_err` gives the largest miss
+in counts, `model_fit_long_count_err` the long run's).
+
+## Solver settings
+
+The block benches run at the conv runs' tolerances (reltol 3e-5, KLU, device bypass) and with
+trtol 1, which the conv decks get from their XSPICE elements. A loop run with an XSPICE probe
+added, or with a largest step of 0.1 ns, counted exactly as without (60 passes from the smallest
+pulse at tt), so the loop's count does not depend on those settings at this tolerance.
