@@ -39,8 +39,7 @@ tables:
 	$(PYTHON) -m oveflux.tables --out build/tables
 
 run: setup rtl layout
-	signoff sim $(CONFIG) conv10 --corner tt
-	signoff sim $(CONFIG) conv1 --corner tt
+	signoff sim $(CONFIG) conv10 conv1 --corner tt
 
 # Each block's shortest bench once at the crossings beyond the sign-off corners (outside CI,
 # two ngspice runs at a time, about 50 CPU minutes); the table is doc/notes/crossings.md's.

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from oveflux import conv
 from oveflux.conv import ConvError, FRAME, CLK_PERIOD, FULL_SCALE_MT, SENS_V_PER_MT, NBITS, FIELDS_FS
-from spice_run import SPICEINIT, SpiceError, run_deck
+from spice_run import HANG_GUARD_S, SPICEINIT, SpiceError, run_deck
 
 # Counts follow the solver's tolerance a little, because the loop loses about 30 ps a pass out of
 # 17 ns. The choice and its count-error table are in doc/notes/conv-runs.md: 1e-4 read up to
@@ -73,7 +73,7 @@ echo "pulse_ns = $&pulse_ns"
 """
 
 
-def convert(rng, fields=FIELDS_FS, workers=4, timeout=3600, t_read=None, t_stop=None,
+def convert(rng, fields=FIELDS_FS, workers=4, timeout=HANG_GUARD_S, t_read=None, t_stop=None,
             options=None, power=True):
     """Run every field; return ({field: code}, {field: (wall s, CPU s)}, power in mW or None).
 

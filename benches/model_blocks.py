@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from oveflux import conv, modelfit
-from spice_run import SPICEINIT, SpiceError, run_deck
+from spice_run import HANG_GUARD_S, SPICEINIT, SpiceError, run_deck
 
 # The conv runs' solver settings, so that the parameters carry the same numerical error. The
 # conv decks hold trtol at 1 because d_cosim does; at the default of 7 the loop shrinks faster.
@@ -227,7 +227,7 @@ def _numbers(log, pattern):
 class Runner:
     """ngspice runs of the block benches in one folder, with their CPU."""
 
-    def __init__(self, work, header, netlist, root, vdd, timeout=1800):
+    def __init__(self, work, header, netlist, root, vdd, timeout=HANG_GUARD_S):
         self.work, self.header, self.netlist = Path(work), header, netlist
         self.root, self.vdd, self.timeout = root, vdd, timeout
         self.cpu = 0.0

@@ -10,6 +10,12 @@ from pathlib import Path
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
+# Every run ends at its own stop time, so this guard only catches a hung process. It lies beyond
+# every bench's time limit in the sign-off configuration, because a loaded CI machine stretches
+# the wall time of a run several times over.
+HANG_GUARD_S = 6 * 3600
+
+
 class SpiceError(RuntimeError):
     """A run that failed, timed out, or printed what cannot be read."""
 

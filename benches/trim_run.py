@@ -8,7 +8,7 @@ from pathlib import Path
 
 from oveflux import calibrate, conv, trim
 from oveflux.trim import TrimError, bits, shrink_per_pass
-from spice_run import SPICEINIT, run_deck
+from spice_run import HANG_GUARD_S, SPICEINIT, run_deck
 
 FIRST_PASS = 2
 LAST_PASS = 6
@@ -66,7 +66,7 @@ echo "loop_s = $&loop_s"
 """
 
 
-def measure(work, tag, header, netlist, vdd, code, width, loop=None, timeout=1800):
+def measure(work, tag, header, netlist, vdd, code, width, loop=None, timeout=HANG_GUARD_S):
     """Run one deck; return (loop delay s, shrink per pass s, CPU s)."""
     folder = Path(work) / tag
     folder.mkdir(parents=True, exist_ok=True)

@@ -335,8 +335,9 @@ Review of the corners and the drawn core
      - the loop's mismatch deck is in no folder
      - medium
      - the deck is the trim search bench
-     - ``benches/trim.py`` and ``oveflux/trim.py`` (tests in ``tests/test_trim.py``), bench
-       ``trim`` in ``signoff/oveflux.toml``. Fixed.
+     - ``benches/trim.py`` with its runs in ``benches/trim_run.py`` and its measurement in
+       ``oveflux/trim.py`` (tests in ``tests/test_trim.py``), bench ``trim`` in
+       ``signoff/oveflux.toml``. Fixed.
    * - R10
      - CI needs 522 core-minutes, 4.4 hours on a 2-core machine against 2
      - high
@@ -383,15 +384,17 @@ Review of the revision after the corners
        +1 sigma)
      - high
      - the trim is the plan, not a fallback
-     - row ``trim_window``; the model's sweep over shrink waits for the model (pending
-       ``ovf_model``). Open with R7.
+     - row ``trim_window``. The model is built (``model/ovf_model.sv``) and takes the shrink
+       per pass as a parameter, but its sweep over 0.6 to 1.6 of the nominal shrink is not run
+       yet. Open with R7.
    * - W3
      - +-5 % flatness of the shrink is 3.6 times the loop's nonlinearity budget
      - medium
      - the loop's own bow within 0.1 % FS; the model takes the shrink against width
      - trim law and width sweep in ``doc/notes/tdc-trim.md`` (design runs): at tt the shrink
-       stays within 2 % from 6.5 to 10 ns. The model's use waits for the model (pending
-       ``ovf_model``).
+       stays within 2 % from 6.5 to 10 ns. The model takes the shrink against width from the
+       loop's long run at each corner (``doc/notes/model.md``), and ``make transfer`` records the
+       calibrated error at 1 % FS steps on the model (@@W3@@).
    * - W4
      - the span rows and the CPU ceiling break CI
      - high

@@ -32,8 +32,18 @@ A code step is 2.1 ps at tt (6.5 % of the mid code's dW), with no larger step at
 mid code dW is 1.54 and 0.73 times tt's at ss_cold and ff_hot, against 1.23 and 0.8 for the
 ramps' R x C. The difference is the supply: the DAC current follows VREF/R, while the fall is
 read at about half of VDD (1.62 V at ss_cold, 1.98 V at ff_hot). The first cut's loop sat at
-the same place (31.8, 52.0 and 23.4 ps), so the corner counts stay where they were. `benches/tdc_trim.sp` (design bench, tt, a pulse of 0.45 loop delays) gives
+the same place (31.8, 52.0 and 23.4 ps), so the corner counts stay where they were. `benches/tdc_trim.sp` (design bench, tt, a pulse of 0.45 loop delays) gave
 -1.9, 33.2 and 64.9 ps at codes 0, 16 and 31.
+
+## Mid code for a settled converter
+
+Once the conv benches converted from a settled first frame (`doc/notes/conv-runs.md`), the mid
+code counted 197 at +1 FS at tt instead of 209, below the top of the full-scale window where the
+calibration's quantisation costs least. The loop's copy of the VREF/R current (XPLOOP in
+`ip/bias.sp`) is now 0.96 of 5 uA, which scales the whole trim law by the same factor:
+`benches/tdc_trim.sp` gives -1.9, 31.8 and 62.2 ps at codes 0, 16 and 31 (design run on the
+working tree on top of commit 91390c7), 2.07 ps a code. The tables above are from before this
+change.
 
 dW at the mid code against the pulse width, same runs:
 
