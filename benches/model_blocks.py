@@ -19,7 +19,14 @@ LIMIT_FIELD = 5.0
 # ramp mirror ratio (ip/ramp.sp) and the bench's VREF
 MIRROR = 4
 VREF = 0.8
-RELEASE = 20e-9
+# The operating point is taken with the enable low and the blocks start at EN's rise, as in the
+# conv decks: with the enable high, the operating point at ss_cold can land on a false state of the
+# VREF/R loop (PG low, 0.78 mA in each transconductor half). The conv benches settle in 8 us.
+EN_RISE = 10e-9
+SETTLE = 8e-6
+RELEASE = SETTLE
+# the DC figures: each field held for DC_STEP after the settling, read at the step's end
+DC_STEP = 2e-6
 # the loop's long run carries 1.1 full scales; the dead zone and latch searches are short runs
 LONG_SHARE = 1.1
 MAX_PASSES = 400
@@ -37,7 +44,7 @@ PARAMS = ("sens_v_per_mt", "vos_v", "gain_r0", "gain_r1", "gm_k1", "gm_k3", "gm_
 
 def _controls(vdd, release):
     return f"""* controls from kit buffers, as from the controller
-Ven en0 0 {vdd}
+Ven en0 0 pwl(0 0 {EN_RISE:.9g} 0 {EN_RISE + 0.1e-9:.9g} {vdd})
 XBE en0 0 0 vdd vdd en_a sky130_fd_sc_hd__buf_2
 Vrg rg0 0 {{range_level}}
 XBR rg0 0 0 vdd vdd range_a sky130_fd_sc_hd__buf_2
@@ -51,20 +58,24 @@ XBC cc0 0 0 vdd vdd cclr sky130_fd_sc_hd__buf_2
 
 
 def front_deck(header, netlist, root, vdd, rng, field_fs, dc_fields=None):
-    """The front end from sensor to pulse former at one field: an operating point, then one ramp
-    race. With dc_fields, operating points only, one for each field."""
-    vdiff = field_fs * conv.FULL_SCALE_MT[rng] * conv.SENS_V_PER_MT
-    stop = RELEASE + 150e-9
+    """The front end from sensor to pulse former at one field: the blocks start, settle, and run
+    one ramp race. With dc_fields, the ramps stay reset and the field steps through dc_fields."""
+    fs_v = conv.FULL_SCALE_MT[rng] * conv.SENS_V_PER_MT
     hv = vdd / 2
     if dc_fields is None:
-        runs = f"""op
-let vamp = v(aop) - v(aon)
-let idp = i(vmp)
-let idn = i(vmn)
+        v = field_fs * fs_v
+        src_p, src_n = f"{0.9 + v / 2:.9g}", f"{0.9 - v / 2:.9g}"
+        stop = RELEASE + 150e-9
+        t_dc = RELEASE - 10e-9
+        runs = f"""{TRAN.format(stop=stop)}
+meas tran vp find v(aop) at={t_dc:.9g}
+meas tran vn find v(aon) at={t_dc:.9g}
+meas tran idp find i(vmp) at={t_dc:.9g}
+meas tran idn find i(vmn) at={t_dc:.9g}
+let vamp = vp - vn
 echo "vamp_v = $&vamp"
 echo "idp_a = $&idp"
 echo "idn_a = $&idn"
-{TRAN.format(stop=stop)}
 meas tran ta trig v(rst) val={hv:.4g} fall=1 targ v(ca) val={hv:.4g} rise=1
 meas tran tb trig v(rst) val={hv:.4g} fall=1 targ v(cb) val={hv:.4g} rise=1
 meas tran sa1 when v(xc.rampa)=0.3 rise=1
@@ -83,32 +94,35 @@ echo "pw_s = $&pw"
 echo "sign_v = $&sg"
 """
     else:
-        steps = []
+        points, steps = [(0.0, dc_fields[0] * fs_v)], []
         for k, f in enumerate(dc_fields):
-            vd = f * conv.FULL_SCALE_MT[rng] * conv.SENS_V_PER_MT
-            steps.append(f"""alterparam vdiff={vd:.9g}
-reset
-op
-let vamp{k} = v(aop) - v(aon)
-let idp{k} = i(vmp)
-let idn{k} = i(vmn)
-echo "dc{k}_vin = {vd:.9g}"
+            t0 = SETTLE + k * DC_STEP
+            points += [(t0, f * fs_v), (t0 + DC_STEP - 10e-9, f * fs_v)]
+            t = t0 + DC_STEP - 20e-9
+            steps.append(f"""meas tran vp{k} find v(aop) at={t:.9g}
+meas tran vn{k} find v(aon) at={t:.9g}
+meas tran idp{k} find i(vmp) at={t:.9g}
+meas tran idn{k} find i(vmn) at={t:.9g}
+let vamp{k} = vp{k} - vn{k}
+echo "dc{k}_vin = {f * fs_v:.9g}"
 echo "dc{k}_vamp = $&vamp{k}"
 echo "dc{k}_idp = $&idp{k}"
 echo "dc{k}_idn = $&idn{k}"
 """)
-        runs = "".join(steps)
+        src_p = "pwl(" + " ".join(f"{t:.9g} {0.9 + v / 2:.9g}" for t, v in points) + ")"
+        src_n = "pwl(" + " ".join(f"{t:.9g} {0.9 - v / 2:.9g}" for t, v in points) + ")"
+        stop = SETTLE + len(dc_fields) * DC_STEP
+        runs = TRAN.format(stop=stop) + "\n" + "".join(steps)
     return f"""* Oveflux front end, {field_fs:+g} FS on the +-{conv.FULL_SCALE_MT[rng]:g} mT range
 .include {header}
 .include {netlist}
 .options {OPTIONS}
-.param vdiff={vdiff:.9g}
 .param range_level={vdd if rng == 1 else 0}
 Vsup sup 0 {vdd}
 Rsup sup vdd 0.5
 * sensor, 2 kOhm a side
-Vsp sp 0 {{0.9 + vdiff/2}}
-Vsn sn 0 {{0.9 - vdiff/2}}
+Vsp sp 0 {src_p}
+Vsn sn 0 {src_n}
 Rsp sp inp 2k
 Rsn sn inn 2k
 * VREF pin and the three branches
@@ -163,8 +177,9 @@ save v(rst) v(ca) v(cb) v(pulse_n) v(sign) v(xc.rampa) v(xc.rampb) v(aop) v(aon)
 
 
 def loop_deck(header, netlist, root, vdd, skew, passes, stop):
-    """The pulse former, loop and counter, fed comparator edges skew (s) apart; widths at N2."""
-    t1 = 10e-9
+    """The pulse former, loop and counter, fed comparator edges skew (s) apart; widths at N2.
+    The bias block starts at EN's rise and settles before the comparators' edges."""
+    t1 = SETTLE + 10e-9
     hv = vdd / 2
     meas = "\n".join(
         f"meas tran w{k} trig v(xl.n2) val={hv:.4g} fall={k} td={t1 - 1e-9:.9g} "
@@ -179,7 +194,25 @@ def loop_deck(header, netlist, root, vdd, skew, passes, stop):
 .options {OPTIONS}
 Vsup sup 0 {vdd}
 Rsup sup vdd 0.5
-.include {root}/benches/loop_fixture.inc
+* bias block with the loop's loads, TRIM at the mid code
+Ven en0 0 pwl(0 0 {EN_RISE:.9g} 0 {EN_RISE + 0.1e-9:.9g} {vdd})
+XBE en0 0 0 vdd vdd en_a sky130_fd_sc_hd__buf_2
+Vvr vr 0 {VREF}
+Rvr vr vref 1k
+XCVR vref 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XBI vdd 0 en_a vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc ir_loop rx rx ovf_bias
+XLA ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLCA ib_cmpa ib_cmpa 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLCB ib_cmpb ib_cmpb 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLCS ib_cas ib_cas 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLGM ir_gm ir_gm 0 0 sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLTD ir_tdc ir_tdc 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vtr4 tr40 0 {vdd}
+Rtr4 tr40 trim4 1k
+Rtr0 0 trim0 1k
+Rtr1 0 trim1 1k
+Rtr2 0 trim2 1k
+Rtr3 0 trim3 1k
 * comparator outputs from kit buffers, A first
 Vca ca0 0 pwl(0 0 {t1:.9g} 0 {t1 + 0.1e-9:.9g} {vdd})
 XBA ca0 0 0 vdd vdd ca sky130_fd_sc_hd__buf_2
@@ -187,12 +220,12 @@ Vcb cb0 0 pwl(0 0 {t1 + skew:.9g} 0 {t1 + skew + 0.1e-9:.9g} {vdd})
 XBB cb0 0 0 vdd vdd cb sky130_fd_sc_hd__buf_2
 CWCA ca 0 10f
 CWCB cb 0 10f
-Ve e0 0 pwl(0 0 4n 0 4.1n {vdd})
+Ve e0 0 pwl(0 0 {t1 - 6e-9:.9g} 0 {t1 - 5.9e-9:.9g} {vdd})
 XED e0 0 0 vdd vdd tdc_en sky130_fd_sc_hd__buf_2
-Vc c0 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+Vc c0 0 pwl(0 {vdd} {t1 - 7e-9:.9g} {vdd} {t1 - 6.9e-9:.9g} 0)
 XCD c0 0 0 vdd vdd clr sky130_fd_sc_hd__buf_2
 XP vdd 0 ca cb pulse_n sign ovf_pulse
-XL vdd 0 pulse_n tdc_en cnt loop_act IR_LOOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ovf_tdc_loop
+XL vdd 0 pulse_n tdc_en cnt loop_act ir_loop trim0 trim1 trim2 trim3 trim4 ovf_tdc_loop
 XN vdd 0 cnt clr q0 q1 q2 ovf_tdc_count
 CWPN pulse_n 0 10f
 CWCN cnt 0 5f
@@ -244,7 +277,7 @@ class Runner:
     def loop(self, tag, skew, passes, loop_s):
         """(w_in, widths at N2 of the passes counted, their fall times) of one loop run; a pass
         is counted when CNT falls, as the counter sees it."""
-        stop = 10e-9 + skew + (passes + 2) * loop_s
+        stop = SETTLE + 10e-9 + skew + (passes + 2) * loop_s
         log = self.run(tag, loop_deck(self.header, self.netlist, self.root, self.vdd, skew,
                                       passes, stop), allow=LOOP_ALLOW)
         w_in = conv.parse_figures(log, ["win_s"])["win_s"]

@@ -32,3 +32,15 @@ The block benches run at the conv runs' tolerances (reltol 3e-5, KLU, device byp
 trtol 1, which the conv decks get from their XSPICE elements. A loop run with an XSPICE probe
 added, or with a largest step of 0.1 ns, counted exactly as without (60 passes from the smallest
 pulse at tt), so the loop's count does not depend on those settings at this tolerance.
+
+## False operating points at ss_cold
+
+The first block benches took their operating point with the enable high. At ss_cold some fields
+converged to a false state (PG of the VREF/R loop low, 0.78 mA in each half of the
+transconductor): the zero-field ramp race and three of the 26 DC points of the sign-off run of
+commit fc26fe7, after dynamic gmin stepping failed. The zero-field race then read a comparator
+trip before the ramps' release, the fits stopped, and both conv benches printed no
+`model_err_pct` at ss_cold. The conv decks never met this, because their operating point is taken
+with EN_A low. The block benches now do the same: the enable rises 10 ns into the run, the blocks
+settle for 8 us, and the DC figures come from a transient that holds each field for 2 us and
+reads it at the end of its step. The loop runs start their bias block the same way.
