@@ -413,6 +413,7 @@ def extract(work, header, netlist, root, vdd, rng, workers=4, slope_only=False):
             bad = mid
     params["w_latch_s"] = ok_w + (bad - ok) / 2
     figs["cpu_min"] = runner.cpu / 60
+    params = {k: float(v) for k, v in params.items()}
     missing = [p for p in PARAMS if p not in params]
     if missing:
         raise modelfit.FitError(f"no value for {', '.join(missing)}")

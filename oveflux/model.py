@@ -62,8 +62,14 @@ def plusargs(params):
     unknown = sorted(set(params) - set(PARAMS))
     if unknown:
         raise ModelError(f"unknown model parameters: {', '.join(unknown)}")
-    return [f"+{name}={value!r}" if isinstance(value, float) else f"+{name}={value}"
-            for name, value in params.items()]
+    args = []
+    for name, value in params.items():
+        # any real number type (numpy's included) passes as a plain float
+        try:
+            args.append(f"+{name}={float(value)!r}")
+        except (TypeError, ValueError):
+            args.append(f"+{name}={value}")
+    return args
 
 
 def compile_runner(workdir):

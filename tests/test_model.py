@@ -101,3 +101,11 @@ def test_far_over_range_keeps_its_sign(nominal, workdir):
 def test_loop_that_never_ends_saturates(nominal, workdir, shrink):
     params = dict(nominal, **shrink)
     assert model.run_model(params, 0, [2.0, -2.0], workdir) == [511, -511]
+
+
+def test_numpy_numbers_pass_as_plain_floats(nominal, workdir):
+    import numpy as np
+    params = {k: np.float64(v) for k, v in nominal.items()}
+    args = model.plusargs(params)
+    assert all("np." not in a and "float64" not in a for a in args)
+    assert model.run_model(params, 0, [10.0], workdir) == model.run_model(nominal, 0, [10.0], workdir)
