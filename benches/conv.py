@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Whole-converter conversion bench (conv10, conv1)."""
-# CPU a corner in the sign-off run of commit b3c7dec (reltol 3e-5, KLU, bypass, extracted core,
-# 24 runs sharing 8 cores): conv10 93 / 97 / 84 core-minutes at tt / ss_cold / ff_hot, conv1
-# 92 / 93 / 84. A field alone takes 3-10 CPU minutes at tt.
+# CPU at tt: 75 core-minutes for conv10 (63 of conversions, 12 of the model's block benches),
+# 79 at ss_cold (66 and 13), design runs of commit 43b9b5f with 14 runs sharing 8 cores.
 import argparse
 import concurrent.futures as cf
 import os

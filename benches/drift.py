@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Sensitivity drift over temperature (drift), on the model."""
-# CPU at tt: pending
+# CPU at tt: 24.8 core-minutes (three temperatures, design run of commit 43b9b5f)
 import concurrent.futures as cf
 import os
 import re

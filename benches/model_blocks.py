@@ -36,6 +36,15 @@ LATCH_PASSES = 6
 # a failed measure past the last pass is expected in the loop runs
 LOOP_ALLOW = (r"measure", r"no such variable")
 
+# the controller's input buffers, the loads of Q0-Q2, SIGN and LOOP_ACT
+INPUT_BUFFERS = """* the controller's input buffers
+XQ0 q0 0 0 vdd vdd qb0 sky130_fd_sc_hd__buf_2
+XQ1 q1 0 0 vdd vdd qb1 sky130_fd_sc_hd__buf_2
+XQ2 q2 0 0 vdd vdd qb2 sky130_fd_sc_hd__buf_2
+XQS sign 0 0 vdd vdd qbs sky130_fd_sc_hd__buf_2
+XQL loop_act 0 0 vdd vdd qbl sky130_fd_sc_hd__buf_2
+"""
+
 PARAMS = ("sens_v_per_mt", "vos_v", "gain_r0", "gain_r1", "gm_k1", "gm_k3", "gm_xmax",
           "ramp_ca_f", "ramp_cb_f", "ramp_ia_a", "ramp_ib_a", "vref_v", "comp_d0a_s",
           "comp_d0b_s", "comp_d1_v", "ped_s", "dw0_s", "dw1", "dw2_per_s", "w_dead_s", "loop_s",
@@ -162,13 +171,7 @@ CWCA ca 0 10f
 CWCB cb 0 10f
 CWPN pulse_n 0 10f
 CWCN cnt 0 5f
-* the controller's input buffers
-XQ0 q0 0 0 vdd vdd qb0 sky130_fd_sc_hd__buf_2
-XQ1 q1 0 0 vdd vdd qb1 sky130_fd_sc_hd__buf_2
-XQ2 q2 0 0 vdd vdd qb2 sky130_fd_sc_hd__buf_2
-XQS sign 0 0 vdd vdd qbs sky130_fd_sc_hd__buf_2
-XQL loop_act 0 0 vdd vdd qbl sky130_fd_sc_hd__buf_2
-.control
+{INPUT_BUFFERS}.control
 set num_threads=1
 save v(rst) v(ca) v(cb) v(pulse_n) v(sign) v(xc.rampa) v(xc.rampb) v(aop) v(aon) vmp#branch vmn#branch
 {runs}.endc
@@ -229,12 +232,7 @@ XL vdd 0 pulse_n tdc_en cnt loop_act ir_loop trim0 trim1 trim2 trim3 trim4 ovf_t
 XN vdd 0 cnt clr q0 q1 q2 ovf_tdc_count
 CWPN pulse_n 0 10f
 CWCN cnt 0 5f
-XQ0 q0 0 0 vdd vdd qb0 sky130_fd_sc_hd__buf_2
-XQ1 q1 0 0 vdd vdd qb1 sky130_fd_sc_hd__buf_2
-XQ2 q2 0 0 vdd vdd qb2 sky130_fd_sc_hd__buf_2
-XQS sign 0 0 vdd vdd qbs sky130_fd_sc_hd__buf_2
-XQL loop_act 0 0 vdd vdd qbl sky130_fd_sc_hd__buf_2
-.control
+{INPUT_BUFFERS}.control
 set num_threads=1
 save v(xl.n2) v(pulse_n) v(cnt)
 {TRAN.format(stop=stop)}

@@ -330,7 +330,10 @@ Review of the corners and the drawn core
      - ``setup.sh`` installs the apt and PyPI packages that the targets use; ``make setup`` runs
        it, and ``run``, ``test`` (so ``check``) and ``layout`` depend on it; ``.ci/run`` calls it
      - ``make setup`` in a clone with an empty HOME and a Python without pytest or gdstk (a fresh
-       virtual environment): both installed; ``.ci/run`` in a clean clone. Fixed.
+       virtual environment): both installed; ``.ci/run`` in a clean clone. In a fresh clone of
+       commit fc26fe7 with an empty HOME, ``make test`` ran ``setup.sh`` and 178 tests passed, and
+       ``make run`` was stopped inside ``setup.sh``, because the sign-off run used the
+       machine. The set-up is fixed; a whole ``make run`` in a fresh clone is still to be shown.
    * - R9
      - the loop's mismatch deck is in no folder
      - medium
@@ -343,9 +346,10 @@ Review of the corners and the drawn core
      - high
      - a loop with fewer edges a pass; new benches within their own budget
      - CI's CPU line in the README; each bench's ``cpu_min``. Open: the sign-off run of commit
-       b3c7dec took 586 core-minutes, 543 in the conv benches (45 more than before, with the
-       trim's devices in the loop) and 19 in the new ``trim`` bench. The only stage found that
-       holds the mismatch costs more CPU a pass, not less (R7).
+       fc26fe7 took 640 core-minutes, but its conv benches stopped on the model's path and were cut
+       short, so that is no measure; the design runs of 43b9b5f give a conv bench 75-79
+       core-minutes with the model's block benches (12-13 of them), and the drift bench 25. The only stage found that holds the mismatch
+       costs more CPU a pass, not less (R7).
    * - R11
      - at ff, 1.62 V, 85 C with res and cap high, +-FS read +-353
      - high
@@ -394,7 +398,9 @@ Review of the revision after the corners
      - trim law and width sweep in ``doc/notes/tdc-trim.md`` (design runs): at tt the shrink
        stays within 2 % from 6.5 to 10 ns. The model takes the shrink against width from the
        loop's long run at each corner (``doc/notes/model.md``), and ``make transfer`` records the
-       calibrated error at 1 % FS steps on the model (@@W3@@).
+       calibrated error at 1 % FS steps on the model. Open: ``make transfer`` needs the
+       parameters of a whole sign-off run, which has not been made since the model's path was
+       fixed, and the model does not yet meet ``model_agree`` (``doc/notes/model.md``).
    * - W4
      - the span rows and the CPU ceiling break CI
      - high

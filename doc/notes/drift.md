@@ -20,3 +20,10 @@ top of commit 91390c7, 36 CPU minutes). Against the codes of the sign-off run of
 | code at -0.5 / -1 FS | -132 / -208 | -133 / -211 | |
 | counts per FS, positive | 152 | 154 | +1.3 % |
 | counts per FS, negative | 152 | 156 | +2.6 % |
+
+## On the model
+
+The drift bench on commit 43b9b5f (design run, `signoff sim signoff/oveflux.toml drift --corner
+tt`, 24.8 CPU minutes) read 146, 148 and 152 counts per FS at -40, 27 and 85 C on both signs, a
+largest change of 2.7 %. At 85 C the model reads +2.7 % against the transistors' +1.3 % and
++2.6 %, within a count of the quantisation.

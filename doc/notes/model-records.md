@@ -8,4 +8,7 @@ the operating points, the split law, ramps, comparators and pedestal from the fi
 and the loop from its long run, its two dead-zone runs and its latch search. Both records write
 CSV files under `build/records/` and print the tables below.
 
-@@RECORDS@@
+Not run yet. They need the parameter files of a whole sign-off run at every corner, and the only
+sign-off run since the model was built (commit fc26fe7) stopped in its conv benches before the
+files were written. Run `make check`, then `make transfer` and `make mismatch`, and put their
+tables here.

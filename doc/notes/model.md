@@ -44,3 +44,25 @@ trip before the ramps' release, the fits stopped, and both conv benches printed 
 with EN_A low. The block benches now do the same: the enable rises 10 ns into the run, the blocks
 settle for 8 us, and the DC figures come from a transient that holds each field for 2 us and
 reads it at the end of its step. The loop runs start their bias block the same way.
+
+## Agreement (first attempt)
+
+Design runs of conv10 on commit 43b9b5f (`signoff sim signoff/oveflux.toml conv10 --corner
+tt,ss_cold`), core extracted, codes of the transistors and of the model:
+
+| field (FS) | -1 | -0.75 | -0.5 | -0.3 | -0.05 | +0.05 | +0.3 | +0.5 | +0.75 | +1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, transistors | -205 | -168 | -131 | -102 | -67 | 67 | 102 | 132 | 168 | 205 |
+| tt, model | -204 | -167 | -130 | -102 | -67 | 67 | 102 | 130 | 167 | 204 |
+| ss_cold, transistors | -194 | -163 | -133 | -109 | -79 | 79 | 109 | 133 | 163 | 194 |
+| ss_cold, model | -193 | -161 | -131 | -107 | -78 | 78 | 108 | 131 | 162 | 193 |
+
+`model_err_pct` is 1.63 at tt and 1.12 at ss_cold, against the limit of 1 % FS. The model's
+counts sit one or two below the transistors' over most of the range, and the difference at a
+calibration field (+0.5 FS at tt: 130 against 132) is what the two-point line turns into the
+error at +-0.3 FS. The dead-zone runs fitted with no count error at tt and one at ss_cold, so the
+remaining difference lies in the passes between the long run's entry and the dead zone, where the
+quadratic law smooths a shrink that wobbles by about +-1.5 ps with the counter's state. Not yet
+tried: the law as a table of the long run's own passes, and dead-zone runs that enter at each
+calibration field's width. The model's block benches took 12.1 and 13.3 CPU minutes beside the
+conversions' 63 and 66.
