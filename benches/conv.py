@@ -16,6 +16,11 @@ import model_blocks  # noqa: E402
 from oveflux import calibrate, conv, model, modelfit  # noqa: E402
 
 
+def field_tag(field):
+    """A field's name in figure names: +0.30 FS is p0_30."""
+    return f"{field:+.2f}".replace("+", "p").replace("-", "m").replace(".", "_")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--range", type=int, choices=(10, 1), required=True, help="full scale in mT")
@@ -52,8 +57,8 @@ def main():
                 float(os.environ["SIGNOFF_VDD"]), args.range, workers=2) if with_model else None
             codes, seconds, pwr = conv_run.convert(args.range, fields=fields, workers=args.workers,
                                                    options=args.options, power=power)
-            fig = conv.figures({f: c for f, c in codes.items() if abs(f) <= 1.0}) \
-                if args.fields is None else None
+            in_range = {f: c for f, c in codes.items() if abs(f) <= 1.0}
+            fig = conv.figures(in_range) if args.fields is None else None
             params = mfigs = None
             if blocks is not None:
                 try:
@@ -67,7 +72,7 @@ def main():
             work.mkdir(parents=True, exist_ok=True)
             model_blocks.write_params(work / "model.params", params,
                                       f"block benches of conv{args.range} at {corner}")
-            model_fields = sorted(f for f in codes if abs(f) <= 1.0)
+            model_fields = sorted(in_range)
             fs = conv.FULL_SCALE_MT[args.range]
             got = model.run_model(params, 1 if args.range == 1 else 0,
                                   [f * fs for f in model_fields], work / "icarus")
@@ -76,7 +81,7 @@ def main():
         print(f"conv{args.range}: {exc}", file=sys.stderr)
         return 1
     for f in sorted(codes):
-        tag = f"{f:+.2f}".replace("+", "p").replace("-", "m").replace(".", "_")
+        tag = field_tag(f)
         wall, cpu = seconds[f]
         print(f"code_{tag} = {codes[f]}")
         print(f"secs_{tag} = {wall:.1f}")
@@ -94,7 +99,7 @@ def main():
                 print(f"model_fit_{name} = {value:.6g}")
     if model_codes is not None:
         for f in sorted(model_codes):
-            tag = f"{f:+.2f}".replace("+", "p").replace("-", "m").replace(".", "_")
+            tag = field_tag(f)
             print(f"model_code_{tag} = {model_codes[f]}")
     if over is not None:
         for f in (over, -over):
@@ -113,8 +118,7 @@ def main():
     if pwr is not None:
         print(f"power_mw = {pwr:.5f}")
     if model_codes is not None:
-        transistor = {f: c for f, c in codes.items() if abs(f) <= 1.0}
-        print(f"model_err_pct = {calibrate.model_error_pct(transistor, model_codes):.4f}")
+        print(f"model_err_pct = {calibrate.model_error_pct(in_range, model_codes):.4f}")
     return 0
 
 

@@ -51,6 +51,18 @@ PARAMS = ("sens_v_per_mt", "vos_v", "gain_r0", "gain_r1", "gm_k1", "gm_k3", "gm_
           "w_latch_s")
 
 
+def trim_mid(vdd):
+    """TRIM[4:0] held at the mid code 16 through 1 kOhm, as the host holds it."""
+    return f"""* TRIM at the mid code
+Vtr4 tr40 0 {vdd}
+Rtr4 tr40 trim4 1k
+Rtr0 0 trim0 1k
+Rtr1 0 trim1 1k
+Rtr2 0 trim2 1k
+Rtr3 0 trim3 1k
+"""
+
+
 def _controls(vdd, release):
     return f"""* controls from kit buffers, as from the controller
 Ven en0 0 pwl(0 0 {EN_RISE:.9g} 0 {EN_RISE + 0.1e-9:.9g} {vdd})
@@ -144,14 +156,7 @@ XRVB vref vrb 0 sky130_fd_pr__res_high_po_0p35 l=20
 XCVB vrb 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=45
 XRVC vref vrc 0 sky130_fd_pr__res_high_po_0p35 l=20
 XCVC vrc 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=45
-{_controls(vdd, RELEASE)}* TRIM at the mid code
-Vtr4 tr40 0 {vdd}
-Rtr4 tr40 trim4 1k
-Rtr0 0 trim0 1k
-Rtr1 0 trim1 1k
-Rtr2 0 trim2 1k
-Rtr3 0 trim3 1k
-* blocks, with the transconductor's outputs sensed
+{_controls(vdd, RELEASE)}{trim_mid(vdd)}* blocks, with the transconductor's outputs sensed
 XB vdd 0 en_a vref ib_amp ib_cmpa ib_cmpb ib_cas ir_gm ir_tdc ir_loop rx rx ovf_bias
 XA vdd 0 inp inn aop aon vrc range_a ib_amp en_a ovf_amp
 XG vdd 0 aop aon dpg dng ir_gm ovf_gm
@@ -197,7 +202,7 @@ def loop_deck(header, netlist, root, vdd, skew, passes, stop):
 .options {OPTIONS}
 Vsup sup 0 {vdd}
 Rsup sup vdd 0.5
-* bias block with the loop's loads, TRIM at the mid code
+* bias block with the loop's loads
 Ven en0 0 pwl(0 0 {EN_RISE:.9g} 0 {EN_RISE + 0.1e-9:.9g} {vdd})
 XBE en0 0 0 vdd vdd en_a sky130_fd_sc_hd__buf_2
 Vvr vr 0 {VREF}
@@ -210,13 +215,7 @@ XLCB ib_cmpb ib_cmpb 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=
 XLCS ib_cas ib_cas 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLGM ir_gm ir_gm 0 0 sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XLTD ir_tdc ir_tdc 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vtr4 tr40 0 {vdd}
-Rtr4 tr40 trim4 1k
-Rtr0 0 trim0 1k
-Rtr1 0 trim1 1k
-Rtr2 0 trim2 1k
-Rtr3 0 trim3 1k
-* comparator outputs from kit buffers, A first
+{trim_mid(vdd)}* comparator outputs from kit buffers, A first
 Vca ca0 0 pwl(0 0 {t1:.9g} 0 {t1 + 0.1e-9:.9g} {vdd})
 XBA ca0 0 0 vdd vdd ca sky130_fd_sc_hd__buf_2
 Vcb cb0 0 pwl(0 0 {t1 + skew:.9g} 0 {t1 + skew + 0.1e-9:.9g} {vdd})

@@ -6,8 +6,7 @@ import subprocess
 import time
 from pathlib import Path
 
-# the kit's combined models (HSPICE-style parameters), one thread a run
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+from oveflux.kit import SPICEINIT  # noqa: F401  (the benches write it beside each deck)
 
 
 # Every run ends at its own stop time, so this guard only catches a hung process. It lies beyond
