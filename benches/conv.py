@@ -74,9 +74,13 @@ def main():
                                       f"block benches of conv{args.range} at {corner}")
             model_fields = sorted(in_range)
             fs = conv.FULL_SCALE_MT[args.range]
-            got = model.run_model(params, 1 if args.range == 1 else 0,
-                                  [f * fs for f in model_fields], work / "icarus")
-            model_codes = dict(zip(model_fields, got))
+            try:
+                got = model.run_model(params, 1 if args.range == 1 else 0,
+                                      [f * fs for f in model_fields], work / "icarus")
+                model_codes = dict(zip(model_fields, got))
+            except model.ModelError as exc:
+                # the conversions stand; model_err_pct reads as not measured
+                print(f"conv{args.range}: model: {exc}", file=sys.stderr)
     except Exception as exc:  # any failure is a failed bench, never a figure
         print(f"conv{args.range}: {exc}", file=sys.stderr)
         return 1

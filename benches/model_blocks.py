@@ -5,7 +5,7 @@ import os
 import re
 from pathlib import Path
 
-from oveflux import conv, modelfit
+from oveflux import conv, model, modelfit
 from spice_run import HANG_GUARD_S, SPICEINIT, SpiceError, run_deck
 
 # The conv runs' solver settings, so that the parameters carry the same numerical error. The
@@ -45,10 +45,8 @@ XQS sign 0 0 vdd vdd qbs sky130_fd_sc_hd__buf_2
 XQL loop_act 0 0 vdd vdd qbl sky130_fd_sc_hd__buf_2
 """
 
-PARAMS = ("sens_v_per_mt", "vos_v", "gain_r0", "gain_r1", "gm_k1", "gm_k3", "gm_xmax",
-          "ramp_ca_f", "ramp_cb_f", "ramp_ia_a", "ramp_ib_a", "vref_v", "comp_d0a_s",
-          "comp_d0b_s", "comp_d1_v", "ped_s", "dw0_s", "dw1", "dw2_per_s", "w_dead_s", "loop_s",
-          "w_latch_s")
+# the model's scalar parameters; the loop's knots follow them
+PARAMS = model.PARAMS
 
 
 def trim_mid(vdd):
@@ -350,10 +348,15 @@ def extract(work, header, netlist, root, vdd, rng, workers=4, slope_only=False):
     params["ramp_ca_f"] = params["ramp_ia_a"] / zero["sa_vps"]
     params["ramp_cb_f"] = params["ramp_ib_a"] / zero["sb_vps"]
 
-    # comparators: crossing time against slope, a d0 a side and a common slope term
-    (d0a, d0b), d1, figs["comp_resid_s"] = modelfit.comparator_delay(VREF, [
-        ([races[f]["ta_s"] for f in fields], [races[f]["sa_vps"] for f in fields]),
-        ([races[f]["tb_s"] for f in fields], [races[f]["sb_vps"] for f in fields])])
+    # comparators: crossing time against the model's own slope at each race, a d0 a side and a
+    # common slope term, fitted to the pulse's skew
+    gain_r = params["gain_r1"] if rng == 1 else params["gain_r0"]
+    x_m = [modelfit.split_x(gain_r * conv.SENS_V_PER_MT * f * conv.FULL_SCALE_MT[rng],
+                            params["gm_k1"], params["gm_k3"], params["gm_xmax"]) for f in fields]
+    (d0a, d0b), d1, figs["comp_resid_s"] = modelfit.comparator_delay(
+        VREF, [races[f]["ta_s"] for f in fields], [races[f]["tb_s"] for f in fields],
+        [params["ramp_ia_a"] * (1 + x) / params["ramp_ca_f"] for x in x_m],
+        [params["ramp_ib_a"] * (1 - x) / params["ramp_cb_f"] for x in x_m])
     params["comp_d0a_s"], params["comp_d0b_s"], params["comp_d1_v"] = d0a, d0b, d1
 
     # pedestal: the pulse former's width beyond the comparators' skew
@@ -373,27 +376,32 @@ def extract(work, header, netlist, root, vdd, rng, workers=4, slope_only=False):
     w_in, widths, falls = runner.loop("loop_long", LONG_SHARE * skew_fs, MAX_PASSES, guess)
     if len(widths) < 20 or len(widths) >= MAX_PASSES:
         raise modelfit.FitError(f"the long loop run counted {len(widths)} passes")
-    tail = modelfit.tail_start(widths)
-    law, figs["shrink_resid_s"] = modelfit.shrink_law(w_in, widths[:tail])
-    figs["shrink_passes"] = tail
+    ped_loop = w_in - LONG_SHARE * skew_fs
+    # the knots cover the widths a conversion brings, from the pedestal up
+    table, figs["table_resid_passes"] = modelfit.pass_table(w_in, widths, w_min=0.98 * ped_loop)
+    dws = [a - b for a, b in zip(widths, widths[1:])]
+    figs["shrink_top_s"] = sum(dws[1:9]) / 8
+    figs["long_passes"] = len(widths)
     periods = sorted(b - a for a, b in zip(falls, falls[1:]))
     loop_s = periods[len(periods) // 2]
-    params["dw0_s"], params["dw1"], params["dw2_per_s"] = law
     params["loop_s"] = loop_s
-    ped_loop = w_in - LONG_SHARE * skew_fs
 
-    # dead zone: the long run, and runs at the smallest pulse the pulse former makes (zero
-    # skew) and a fraction of a pass above it, so that the threshold lands where the loop's tail
-    # ends each count
+    # the loop's end: half a pass below the long run's last counted pass, checked by runs at the
+    # smallest pulse the pulse former makes (zero skew) and a fraction of a pass above it
     runs = [(w_in, len(widths))]
-    step = law[0] + law[1] * ped_loop + law[2] * ped_loop ** 2
+    step = figs["shrink_top_s"]
     for j in range(0 if slope_only else DEAD_RUNS):
         w, ws, _ = runner.loop(f"loop_dead{j}", j * step / DEAD_RUNS, MAX_PASSES, loop_s)
         if not ws:
             raise modelfit.FitError(f"dead-zone run {j} counted no pass")
         runs.append((w, len(ws)))
-    params["w_dead_s"], figs["dead_count_err"] = modelfit.dead_zone(runs, law)
-    figs["long_count_err"] = len(modelfit.passes(w_in, law, params["w_dead_s"])) - len(widths)
+        figs[f"dead{j}_passes"] = len(ws)
+    offset, figs["dead_count_err"] = modelfit.end_offset(runs, table)
+    figs["end_offset_passes"] = offset
+    params["loop_knots"] = len(table[0])
+    for j, (u, a) in enumerate(zip(*table)):
+        wn, an = model.knot_names(j)
+        params[wn], params[an] = u, a + offset
 
     # latch limit: the widest pulse that still shrinks over a few passes
     ok, bad = LONG_SHARE * skew_fs, max(loop_s - ped_loop, LONG_SHARE * skew_fs * 1.5)
@@ -411,7 +419,7 @@ def extract(work, header, netlist, root, vdd, rng, workers=4, slope_only=False):
     params["w_latch_s"] = ok_w + (bad - ok) / 2
     figs["cpu_min"] = runner.cpu / 60
     params = {k: float(v) for k, v in params.items()}
-    missing = [p for p in PARAMS if p not in params]
+    missing = [p for p in param_names(params) if p not in params]
     if missing:
         raise modelfit.FitError(f"no value for {', '.join(missing)}")
     for k, val in params.items():
@@ -420,7 +428,13 @@ def extract(work, header, netlist, root, vdd, rng, workers=4, slope_only=False):
     return params, figs
 
 
+def param_names(params):
+    """The model's parameter names in file order, the loop's knots last."""
+    knots = int(params.get("loop_knots", 0))
+    return list(PARAMS) + [n for j in range(knots) for n in model.knot_names(j)]
+
+
 def write_params(path, params, note):
     """The parameter file that oveflux.model reads: 'name = value' lines."""
-    lines = [f"# {note}"] + [f"{k} = {params[k]:.9g}" for k in PARAMS]
+    lines = [f"# {note}"] + [f"{k} = {params[k]:.9g}" for k in param_names(params)]
     Path(path).write_text("\n".join(lines) + "\n")

@@ -20,7 +20,10 @@ module ovf_model (
   real gm_k1, gm_k3, gm_xmax;
   real ramp_ca_f, ramp_cb_f, ramp_ia_a, ramp_ib_a, vref_v;
   real comp_d0a_s, comp_d0b_s, comp_d1_v, ped_s;
-  real dw0_s, dw1, dw2_per_s, w_dead_s, loop_s, w_latch_s;
+  real loop_s, w_latch_s;
+  localparam int MAX_KNOTS = 64;
+  int  loop_knots;
+  real loop_w[MAX_KNOTS], loop_a[MAX_KNOTS];
 
   // this frame, for benches
   real x, t_a, t_b, w_in;
@@ -50,7 +53,8 @@ module ovf_model (
     return value;
   endfunction
 
-  initial begin
+  initial begin : read
+    real knots;
     sens_v_per_mt = param("sens_v_per_mt", 0);
     vos_v         = param("vos_v", 0);
     gain_r0       = param("gain_r0", 1);
@@ -67,12 +71,25 @@ module ovf_model (
     comp_d0b_s    = param("comp_d0b_s", 0);
     comp_d1_v     = param("comp_d1_v", 0);
     ped_s         = param("ped_s", 0);
-    dw0_s         = param("dw0_s", 0);
-    dw1           = param("dw1", 0);
-    dw2_per_s     = param("dw2_per_s", 0);
-    w_dead_s      = param("w_dead_s", 0);
     loop_s        = param("loop_s", 1);
     w_latch_s     = param("w_latch_s", 1);
+    knots         = param("loop_knots", 1);
+    loop_knots    = int'(knots);
+    if (loop_knots < 2 || loop_knots > MAX_KNOTS || real'(loop_knots) != knots) begin
+      $display("ERROR ovf_model: parameter loop_knots must be a whole number from 2 to %0d",
+               MAX_KNOTS);
+      $fatal(1);
+    end
+    for (int j = 0; j < loop_knots; j++) begin
+      loop_w[j] = param($sformatf("loop_w%02d_s", j), 1);
+      loop_a[j] = param($sformatf("loop_a%02d", j), 0);
+      // the table must rise, or a wider pulse would count less
+      if (j > 0 && !(loop_w[j] > loop_w[j-1] && loop_a[j] > loop_a[j-1])) begin
+        $display("ERROR ovf_model: loop knot %0d (%g s, %g) does not lie above knot %0d",
+                 j, loop_w[j], loop_a[j], j - 1);
+        $fatal(1);
+      end
+    end
     // Keep gm_xmax below 1 so that neither ramp current reaches zero.
     if (gm_xmax >= 1.0) begin
       $display("ERROR ovf_model: parameter gm_xmax = %g must be below 1", gm_xmax);
@@ -110,9 +127,14 @@ module ovf_model (
     return c_f * vref_v / i_a + d0_s + comp_d1_v / slope;
   endfunction
 
-  // loop shrink per pass
-  function automatic real shrink_s(input real u);
-    return dw0_s + dw1 * u + dw2_per_s * u * u;
+  // loop: passes ahead of its end against width
+  // Straight lines between the knots of the long run, and the end segments' slopes beyond them;
+  // the shrink per pass at width u is the reciprocal of the slope there.
+  function automatic real passes_ahead(input real u);
+    int j;
+    j = 1;
+    while (j < loop_knots - 1 && u > loop_w[j]) j++;
+    return loop_a[j-1] + (u - loop_w[j-1]) * (loop_a[j] - loop_a[j-1]) / (loop_w[j] - loop_w[j-1]);
   endfunction
 
   // counter and loop at rest
@@ -171,16 +193,11 @@ module ovf_model (
       real u;
       int n;
 
-      // Find the passes ahead. A shrink of zero or less, or a loop still running after 1 ms,
-      // is a loop that never ends and is taken as latched.
-      u = w_in;
-      n = 0;
-      latched = (w_in >= w_latch_s);
-      while (!latched && u > w_dead_s) begin
-        n++;
-        if (shrink_s(u) <= 0.0 || n * loop_s > 1e-3) latched = 1'b1;
-        u = u - shrink_s(u);
-      end
+      // every pass ahead of the loop's end is counted; a loop still running after 1 ms is taken
+      // as latched
+      u = passes_ahead(w_in);
+      n = u > 0.0 ? int'($ceil(u)) : 0;
+      latched = (w_in >= w_latch_s) || n * loop_s > 1e-3;
 
       LOOP_ACT = 1'b1;
       if (latched) begin

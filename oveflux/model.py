@@ -17,9 +17,24 @@ IMAGE = "ovf_conv_tb.vvp"
 PARAMS = (
     "sens_v_per_mt", "vos_v", "gain_r0", "gain_r1", "gm_k1", "gm_k3", "gm_xmax",
     "ramp_ca_f", "ramp_cb_f", "ramp_ia_a", "ramp_ib_a", "vref_v",
-    "comp_d0a_s", "comp_d0b_s", "comp_d1_v", "ped_s",
-    "dw0_s", "dw1", "dw2_per_s", "w_dead_s", "loop_s", "w_latch_s",
+    "comp_d0a_s", "comp_d0b_s", "comp_d1_v", "ped_s", "loop_s", "w_latch_s", "loop_knots",
 )
+# the loop's table: knot j at width loop_wJJ_s has loop_aJJ passes ahead of the loop's end
+MAX_KNOTS = 64
+_KNOT = re.compile(r"^loop_([wa])(\d\d)(_s)?$")
+
+
+def knot_names(j):
+    """Names of knot j's width and passes ahead."""
+    return f"loop_w{j:02d}_s", f"loop_a{j:02d}"
+
+
+def is_param(name):
+    """Whether name is one of the model's parameters."""
+    m = _KNOT.match(name)
+    if m:
+        return int(m.group(2)) < MAX_KNOTS and (m.group(1) == "w") == bool(m.group(3))
+    return name in PARAMS
 
 # Wall-clock guard only. The runner stops itself a few frames past its last field.
 TIMEOUT_BASE_S = 120
@@ -59,7 +74,7 @@ def read_params(path):
 
 def plusargs(params):
     """Plusargs for the model; values pass as given, so the model judges them."""
-    unknown = sorted(set(params) - set(PARAMS))
+    unknown = sorted(n for n in params if not is_param(n))
     if unknown:
         raise ModelError(f"unknown model parameters: {', '.join(unknown)}")
     args = []

@@ -65,140 +65,119 @@ def split(i_p, i_n):
     return (i_p - i_n) / (i_p + i_n)
 
 
-def comparator_delay(vref, sides):
-    """(d0 of each side, d1, largest residual) of t = vref/s + d0 + d1/s.
+def split_x(v, k1, k3, x_max):
+    """The model's split x = k1 v + k3 v^3, held at the cubic's turning point and at +-x_max."""
+    v = float(v)
+    if k1 * k3 < 0:
+        v_turn = math.sqrt(-k1 / (3 * k3))
+        v = min(max(v, -v_turn), v_turn)
+    return min(max(k1 * v + k3 * v ** 3, -x_max), x_max)
 
-    sides: a list, one entry a side, of (crossing times s, slopes V/s) at the fields run. Each side
-    gets its own d0; the slope term d1 (V) is common.
+
+def comparator_delay(vref, t_a, t_b, s_a, s_b):
+    """(d0 of each side, d1, largest residual) of t = vref/s + d0 + d1/s on each side.
+
+    t_a, t_b are the two comparators' crossing times and s_a, s_b the ramps' slopes (V/s) at the
+    fields run. The pulse holds only the skew t_b - t_a, so d1 and d0b - d0a are fitted to it;
+    the common delay is the mean of side A's rest.
     """
-    if not sides:
-        raise FitError("no sides")
+    ta, tb = _numbers("t_a", t_a, 2), _numbers("t_b", t_b, 2)
+    sa, sb = _numbers("s_a", s_a, 2), _numbers("s_b", s_b, 2)
+    if not len(ta) == len(tb) == len(sa) == len(sb):
+        raise FitError("times and slopes differ in length")
+    if np.any(sa <= 0) or np.any(sb <= 0):
+        raise FitError("a slope is not positive")
     vref = _numbers("vref", [vref])[0]
-    rows, y = [], []
-    for k, (times, slopes) in enumerate(sides):
-        t = _numbers(f"side {k} times", times, 2)
-        s = _numbers(f"side {k} slopes", slopes, 2)
-        if len(t) != len(s):
-            raise FitError(f"side {k}: times and slopes differ in length")
-        if np.any(s <= 0):
-            raise FitError(f"side {k}: a slope is not positive")
-        for ti, si in zip(t, s):
-            row = [0.0] * len(sides) + [1.0 / si]
-            row[k] = 1.0
-            rows.append(row)
-            y.append(ti - vref / si)
-    a, y = np.array(rows), np.array(y)
-    if np.ptp(a[:, -1]) == 0:
-        raise FitError("every slope is the same: no delay law")
-    sol, *_ = np.linalg.lstsq(a, y, rcond=None)
-    resid = float(np.max(np.abs(a @ sol - y)))
-    return [float(d) for d in sol[:-1]], float(sol[-1]), resid
+    g = 1 / sb - 1 / sa
+    if np.ptp(g) == 0:
+        raise FitError("every slope pair is the same: no delay law")
+    a = np.column_stack([np.ones(len(g)), g])
+    (dd, v), *_ = np.linalg.lstsq(a, tb - ta, rcond=None)
+    resid = float(np.max(np.abs(a @ np.array([dd, v]) - (tb - ta))))
+    d0a = float(np.mean(ta - v / sa))
+    return [d0a, d0a + float(dd)], float(v - vref), resid
 
 
-def shrink_law(w_in, widths):
-    """Shrink per pass against width from one pulse's passes.
+LOOP_KNOTS = 32
 
-    w_in is the pulse at the loop's input (s); widths the pulse at each pass (s), first pass first.
-    The width of pass k is taken as u_k = widths[k] - (widths[0] - w_in), so that u_0 = w_in.
-    Returns (dw0, dw1, dw2) of dw(u) = dw0 + dw1 u + dw2 u^2 and the largest residual (s).
+
+def pass_table(w_in, widths, knots=LOOP_KNOTS, w_min=None):
+    """Passes ahead against width from one long pulse's passes, as knots (widths, passes).
+
+    w_in is the pulse at the loop's input (s); widths the pulse at N2 of each counted pass (s),
+    first pass first. Pass k of the N counted is u_k = widths[k] - (widths[0] - w_in) wide and
+    has a_k = N - k - 1/2 passes ahead of the loop's end, which lies half a pass below the last
+    counted one. The knots are spread evenly over the passes at least w_min wide (all passes
+    without it), and the last counted pass is the narrowest knot. Returns the knots narrowest
+    first and the largest miss of the straight lines between them over those passes (passes).
     """
     w_in = _numbers("w_in", [w_in])[0]
     w = _numbers("widths", widths, 8)
+    if isinstance(knots, bool) or not isinstance(knots, int) or knots < 2:
+        raise FitError(f"knots {knots!r} is not an integer of 2 or more")
     u = w - (w[0] - w_in)
-    du = u[:-1] - u[1:]
-    a = np.column_stack([np.ones(len(du)), u[:-1], u[:-1] ** 2])
-    sol, *_ = np.linalg.lstsq(a, du, rcond=None)
-    resid = float(np.max(np.abs(a @ sol - du)))
-    if not np.all(a @ sol > 0):
-        raise FitError("the fitted shrink per pass is not positive over the widths measured")
-    return (float(sol[0]), float(sol[1]), float(sol[2])), resid
+    if not np.all(np.diff(u) < 0):
+        k = int(np.argmax(np.diff(u) >= 0))
+        raise FitError(f"the pulse does not shrink from pass {k + 1} to pass {k + 2}")
+    n = len(u)
+    a = n - np.arange(n) - 0.5
+    if knots > n:
+        raise FitError(f"{knots} knots need at least as many passes, got {n}")
+    use = n if w_min is None else int(np.sum(u >= _numbers("w_min", [w_min])[0]))
+    if use < 2:
+        raise FitError(f"fewer than two passes are at least {w_min!r} s wide")
+    # the first pass shrinks less than the rest (the pulse enters from PULSE_N), so pass 1 is
+    # a knot of its own
+    idx = np.unique(np.concatenate((
+        [0], np.round(np.linspace(1, use - 1, knots - 1 - (use < n))))).astype(int))
+    if use < n:
+        idx = np.append(idx, n - 1)
+    ku, ka = u[idx][::-1], a[idx][::-1]
+    resid = float(np.max(np.abs(np.interp(u[:use], ku, ka) - a[:use])))
+    return (ku, ka), resid
 
 
-def passes(w_in, law, w_dead, limit=4096):
-    """Widths u_0, u_1, ... of the model's loop from u_0 = w_in while u_k > w_dead (counted)."""
-    dw0, dw1, dw2 = law
-    u, out = float(w_in), []
-    while u > w_dead:
-        out.append(u)
-        if len(out) > limit:
-            raise FitError(f"more than {limit} passes: the shrink law does not end")
-        step = dw0 + dw1 * u + dw2 * u * u
-        if not step > 0:
-            raise FitError(f"the shrink per pass is {step:g} s at {u:g} s")
-        u -= step
-    return out
+def passes_ahead(w, table):
+    """The passes ahead A(w) of a pulse w (s) wide: straight lines between the knots, and the
+    end segments' slopes beyond them."""
+    ku, ka = table
+    w = float(w)
+    if w < ku[0]:
+        return float(ka[0] + (w - ku[0]) * (ka[1] - ka[0]) / (ku[1] - ku[0]))
+    if w > ku[-1]:
+        return float(ka[-1] + (w - ku[-1]) * (ka[-1] - ka[-2]) / (ku[-1] - ku[-2]))
+    return float(np.interp(w, ku, ka))
 
 
-def tail_start(widths, rise=1.25):
-    """Index of the first pass of the loop's tail, where the pulse collapses.
+def count(w, table, offset=0.0):
+    """The loop's count of a pulse w (s) wide: every pass ahead of the end, ceil(A(w) + offset)."""
+    return max(0, math.ceil(passes_ahead(w, table) + offset))
 
-    The tail starts at the first pass in the second half of the run whose shrink exceeds rise
-    times the median shrink of the first half; a run without a tail gives len(widths).
+
+def end_offset(runs, table):
+    """(offset, largest count error): the shift of the loop's end (passes) nearest zero that
+    gives every run its count, or, when none does, the one with the fewest counts missed.
+
+    runs: (w_in s, count) pairs; a run of count n needs n - 1 < A(w_in) + offset <= n.
     """
-    w = _numbers("widths", widths, 8)
-    dw = w[:-1] - w[1:]
-    half = len(dw) // 2
-    ref = float(np.median(dw[:half]))
-    if not ref > 0:
-        raise FitError("the pulse does not shrink over the first half of the run")
-    for k in range(half, len(dw)):
-        if dw[k] > rise * ref:
-            return k
-    return len(w)
-
-
-def dead_zone(runs, law):
-    """(dead zone, largest count error) that fits the runs' counts best.
-
-    runs: (w_in s, count) pairs. The model counts pass k while u_k > w_dead. The dead zone is
-    chosen among the runs' own model widths for the least total count error, then the least
-    largest error; among equals the middle one is kept.
-    """
-    seqs, counts = [], []
-    for w_in, n in runs:
-        w_in = _numbers("w_in", [w_in])[0]
-        if isinstance(n, bool) or not isinstance(n, int) or n < 1:
-            raise FitError(f"count {n!r} is not a positive integer")
-        u = [w_in]
-        for _ in range(n + 8):
-            step = law[0] + law[1] * u[-1] + law[2] * u[-1] ** 2
-            if not step > 0:
-                break
-            u.append(u[-1] - step)
-        seqs.append(np.array(u))
-        counts.append(n)
-    if not seqs:
+    runs = list(runs)
+    if not runs:
         raise FitError("no runs")
-    edges = np.unique(np.concatenate(seqs))
-    cands = (edges[:-1] + edges[1:]) / 2
-    best, scores = [], []
-    for c in cands:
-        errs = [int(np.sum(u > c)) - n for u, n in zip(seqs, counts)]
-        scores.append((sum(abs(e) for e in errs), max(abs(e) for e in errs)))
-    top = min(scores)
-    best = [c for c, sc in zip(cands, scores) if sc == top]
-    return float(best[len(best) // 2]), top[1]
-
-
-def dead_zone_band(runs, law):
-    """(low, high) of the dead zones that give every run its measured count.
-
-    runs: (w_in s, count) pairs. The model counts pass k while u_k > w_dead, so a run of count n
-    (n >= 1) needs u_n <= w_dead < u_(n-1) of its own sequence.
-    """
-    low, high = -math.inf, math.inf
-    dw0, dw1, dw2 = law
+    ahead = []
     for w_in, n in runs:
         w_in = _numbers("w_in", [w_in])[0]
         if isinstance(n, bool) or not isinstance(n, int) or n < 1:
             raise FitError(f"count {n!r} is not a positive integer")
-        u = [w_in]
-        for _ in range(n):
-            step = dw0 + dw1 * u[-1] + dw2 * u[-1] ** 2
-            if not step > 0:
-                raise FitError(f"the shrink per pass is {step:g} s at {u[-1]:g} s")
-            u.append(u[-1] - step)
-        low, high = max(low, u[n]), min(high, u[n - 1])
-    if not low < high:
-        raise FitError(f"no dead zone fits every run ({low:g} to {high:g} s)")
-    return low, high
+        ahead.append((passes_ahead(w_in, table), n))
+    low = max(n - 1 - a for a, n in ahead)
+    high = min(n - a for a, n in ahead)
+    if low < high:
+        # inside (low, high], nearest zero; an edge is kept a hundredth of the band inside
+        inset = (high - low) / 100
+        return float(min(max(0.0, low + inset), high)), 0
+    cands = sorted({n - a for a, n in ahead} | {n - 1 - a + 1e-9 for a, n in ahead} | {0.0})
+    def misses(off):
+        errs = [abs(max(0, math.ceil(a + off)) - n) for a, n in ahead]
+        return sum(errs), max(errs), abs(off)
+    best = min(cands, key=misses)
+    return float(best), misses(best)[1]

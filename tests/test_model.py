@@ -19,7 +19,7 @@ def workdir(tmp_path_factory):
 
 
 def test_read_params_nominal(nominal):
-    assert set(nominal) == set(model.PARAMS)
+    assert set(nominal) == set(model.PARAMS) | {"loop_w00_s", "loop_a00", "loop_w01_s", "loop_a01"}
     assert nominal["ramp_ca_f"] == pytest.approx(1.1e-12)
     assert nominal["gm_k3"] == pytest.approx(-2.0)
 
@@ -41,7 +41,7 @@ def test_read_params_rejects_garbled(tmp_path, text):
 
 def test_nominal_codes(nominal, workdir):
     # +10 mT by hand: x = 0.098, trips 22.79 and 27.41 ns, pulse 5.226 ns, and
-    # (5.226 - 0.15) / 0.032 = 158.6, so passes 0 to 158 count
+    # (5.226 - 0.15) / 0.032 = 158.6 passes ahead, so 159 count
     fields = [-40, -10, -5, 0.5, 5, 10, 40]
     codes = model.run_model(nominal, 0, fields, workdir)
     print("codes", dict(zip(fields, codes)))
@@ -72,7 +72,7 @@ def test_missing_parameter_is_named(nominal, workdir):
 
 
 @pytest.mark.parametrize("name, value", [("vref_v", "0.8x"), ("ramp_ib_a", "-40e-6"),
-                                         ("dw0_s", "inf")])
+                                         ("loop_a01", "inf"), ("loop_knots", "2.5")])
 def test_garbled_parameter_is_named(nominal, workdir, name, value):
     params = dict(nominal)
     params[name] = value
@@ -93,14 +93,42 @@ def test_far_over_range_keeps_its_sign(nominal, workdir):
     assert model.run_model(nominal, 0, [100.0, -100.0], workdir) == [511, -511]
 
 
-@pytest.mark.parametrize("shrink", [
-    {"dw0_s": 0.0},                   # no shrink at all
-    {"dw0_s": -5e-12},                # the pulse grows
-    {"dw0_s": -5e-12, "dw1": 0.01},   # the shrink falls to zero at 0.5 ns, above the dead zone
+def test_missing_knot_is_named(nominal, workdir):
+    params = dict(nominal, loop_knots=3)
+    with pytest.raises(model.ModelError, match="loop_w02_s"):
+        model.run_model(params, 0, [1.0], workdir)
+
+
+@pytest.mark.parametrize("knot", [
+    {"loop_a01": 0.0},          # no pass more at the top: no shrink
+    {"loop_a01": -5.0},         # the pulse grows
+    {"loop_w01_s": 0.1e-9},     # the knots out of order
 ])
-def test_loop_that_never_ends_saturates(nominal, workdir, shrink):
-    params = dict(nominal, **shrink)
+def test_loop_table_that_does_not_rise_is_refused(nominal, workdir, knot):
+    with pytest.raises(model.ModelError, match="knot 1"):
+        model.run_model(dict(nominal, **knot), 0, [2.0], workdir)
+
+
+def test_loop_that_never_ends_saturates(nominal, workdir):
+    # a shrink of 0.0128 ps: 1e6 passes ahead at the top knot run past 1 ms
+    params = dict(nominal, loop_a01=1e6)
     assert model.run_model(params, 0, [2.0, -2.0], workdir) == [511, -511]
+
+
+def test_pulse_past_the_latch_limit_saturates(nominal, workdir):
+    # +-10 mT makes a 5.2 ns pulse; with the latch limit at 5 ns the loop holds it
+    assert model.run_model(dict(nominal, w_latch_s=5e-9), 0, [10.0, -10.0, 5.0], workdir) == \
+        [511, -511, model.run_model(nominal, 0, [5.0], workdir)[0]]
+
+
+def test_table_between_and_beyond_its_knots(nominal, workdir):
+    # three knots on one line count as two; the top segment's slope carries on above the table
+    mid = dict(nominal, loop_knots=3, loop_w01_s=6.55e-9, loop_a01=200,
+               loop_w02_s=12.95e-9, loop_a02=400)
+    fields = [-10.0, -3.0, 2.0, 10.0]
+    assert model.run_model(mid, 0, fields, workdir) == model.run_model(nominal, 0, fields, workdir)
+    low = dict(nominal, loop_w01_s=4.15e-9, loop_a01=125)
+    assert model.run_model(low, 0, [10.0], workdir) == [159]
 
 
 def test_numpy_numbers_pass_as_plain_floats(nominal, workdir):
