@@ -400,7 +400,9 @@ Review of the revision after the corners
        loop's long run at each corner (``doc/notes/model.md``), and ``make transfer`` records the
        calibrated error at 1 % FS steps on the model. Open: ``make transfer`` needs the
        parameters of a whole sign-off run, which has not been made since the model's path was
-       fixed, and the model does not yet meet ``model_agree`` (``doc/notes/model.md``).
+       fixed. The model's second attempt (the loop as a table of the long run's passes) reads
+       0.953 and 0.0 % FS at tt and ss_cold, re-extracted from stored design runs
+       (``doc/notes/model.md``); ff_hot and the +-1 mT range are not yet measured.
    * - W4
      - the span rows and the CPU ceiling break CI
      - high

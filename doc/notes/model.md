@@ -15,16 +15,19 @@ fields at +-0.3 and +-0.75 FS, each calibrated by its own two-point lines.
 | sensor and amplifier | v = G (S B + Vos) | `gain_r0`, `gain_r1` (G), `sens_v_per_mt` (S = 10 mV/mT), `vos_v` (0, or a mismatch sample) | `dc10`, `dc1`: operating points of sensor, bias, amplifier, transconductor and core at 11 fields up to 1.2 FS, both ranges |
 | transconductor and mirrors | x = k1 v + k3 v^3, held at the cubic's turning point and at +-x_max | `gm_k1`, `gm_k3`, `gm_xmax` | the split from the two ramps' slopes in the five ramp races (`front*`), against the amplifier output at each; x_max from the transconductor's currents at 5 FS |
 | ramps | I_A = I_r (1 + x), I_B = I_r (1 - x), slope s = I / C | `ramp_ia_a`, `ramp_ib_a` (4 times half the tail at zero field), `ramp_ca_f`, `ramp_cb_f` (I_r over each ramp's slope at zero field) | `front*`: each ramp's slope between 0.3 and 0.6 V |
-| comparators | t = C Vref / I + d0 + d1 / s after RAMP_RST falls | `vref_v`, `comp_d0a_s`, `comp_d0b_s`, `comp_d1_v` | `front*`: CA and CB crossings at five fields (-1 to 1 FS), one least-squares fit with a d0 a side and a common d1 |
+| comparators | t = C Vref / I + d0 + d1 / s after RAMP_RST falls | `vref_v`, `comp_d0a_s`, `comp_d0b_s`, `comp_d1_v` | `front*`: CA and CB crossings at five fields (-1 to 1 FS) against the model's own slope at each field; d1 and d0b - d0a fitted to the skew t_B - t_A, d0a the mean of side A's rest |
 | pulse former | w = abs(t_A - t_B) + pedestal, SIGN = (t_A < t_B) | `ped_s` | `front*`: PULSE_N's width less the comparators' skew, mean of five fields |
-| loop | u_0 = w, u_k+1 = u_k - dw(u_k), dw(u) = dw0 + dw1 u + dw2 u^2; pass k counted while u_k > w_dead, one pass every loop delay; latched when w >= w_latch | `dw0_s`, `dw1`, `dw2_per_s`, `w_dead_s`, `loop_s`, `w_latch_s` | `loop_long`: the pulse former, loop and counter fed comparator edges 1.1 FS apart, the width at N2 of every counted pass (the law is fitted up to the tail, where the pulse collapses); `loop_dead0`, `loop_dead1`: the smallest pulse and half a pass more, counted to the end (the dead zone is the threshold that gives the three runs their counts); `loop_latch*`: a bisection for the widest pulse that still shrinks |
+| loop | n = ceil(A(w)), A(w) = passes ahead of the loop's end for a pulse w wide, straight lines between knots (w_j, a_j); the shrink per pass at width u is 1 / A'(u); one pass every loop delay; latched when w >= w_latch | `loop_knots`, `loop_wJJ_s`, `loop_aJJ`, `loop_s`, `w_latch_s` | `loop_long`: the pulse former, loop and counter fed comparator edges 1.1 FS apart; pass k of the N counted has a_k = N - k - 1/2 passes ahead, the end lying half a pass below the last counted pass; 32 knots over the passes down to the pedestal; `loop_dead0`, `loop_dead1`: the smallest pulse and half a pass more, counted to the end, which move the end only when the half pass misfits them (`model_fit_end_offset_passes`); `loop_latch*`: a bisection for the widest pulse that still shrinks |
 | counter and controller | 3-bit ripple counter, then the RTL's upper counter, saturation at 511 and sign | none | the RTL itself |
 
 The loop's dead zone is not sharp. Below about 5.5 ns at tt the shrink per pass rises from
-32 ps to several nanoseconds within ten passes, and the pulse collapses. The model replaces that
-tail by the threshold `w_dead_s` on the smooth law, chosen so that the long run and the two
-short runs count what the transistors counted (`model_fit_dead_count_err` gives the largest miss
-in counts, `model_fit_long_count_err` the long run's).
+32 ps to several nanoseconds within ten passes, and the pulse collapses. A pulse that enters
+the loop w wide follows the long run from the pass where that run was w wide, so its count is
+the long run's passes from there to the end; the tail's shape drops out, and only the end's
+place matters. The first pass shrinks less than the rest (25 against 30 ps at tt, as the pulse
+enters from PULSE_N), so pass 1 is a knot of its own. `model_fit_table_resid_passes` is the
+straight lines' largest miss over the passes in use, `model_fit_dead_count_err` the largest
+count miss of the three runs.
 
 ## Solver settings
 
@@ -66,3 +69,28 @@ quadratic law smooths a shrink that wobbles by about +-1.5 ps with the counter's
 tried: the law as a table of the long run's own passes, and dead-zone runs that enter at each
 calibration field's width. The model's block benches took 12.1 and 13.3 CPU minutes beside the
 conversions' 63 and 66.
+
+## Agreement (second attempt)
+
+The first attempt's counts sat one or two below the transistors' because the quadratic law,
+fitted over 190 passes, drifts by a fraction of a pass over the 60 to 200 passes a conversion
+makes, and the pulse widths at the calibration fields lay up to 6 ps (0.2 pass) off, mostly an
+offset of 2.3 ps between the comparators at zero field that the fit over both sides' absolute
+times lost in the slopes' measurement noise.
+
+The second attempt takes the loop as the table of the long run's own passes and fits the
+comparators to the skew. Re-extracted from the stored block-bench logs of the design runs of
+43b9b5f (no new ngspice run), the model's pulse widths lie within 3 ps of the conversions' at
+every field, the table misses its passes by at most 0.022 pass at tt and 0.018 at ss_cold, and
+the dead-zone runs fit with no offset:
+
+| corner | codes that differ | `model_err_pct` | first attempt |
+|---|---|---|---|
+| tt | -0.5 FS: model -132, transistors -131 | 0.953 | 1.63 |
+| ss_cold | none | 0.0 | 1.12 |
+
+At tt the transistors' -0.5 FS pulse lies 1 ps inside a pass boundary (131.47 passes ahead on
+the long run's table), below the 1 to 2 ps by which the block benches' pulses and the
+conversions' differ; one count at a calibration field costs 0.95 % FS. The margin to the 1 % limit
+therefore rests on which side of a pass boundary each calibration field falls. ff_hot and the
++-1 mT range were not run with this model in this note's runs.
