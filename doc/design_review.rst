@@ -402,7 +402,8 @@ Review of the revision after the corners
        parameters of a whole sign-off run, which has not been made since the model's path was
        fixed. The model's second attempt (the loop as a table of the long run's passes) reads
        0.953 and 0.0 % FS at tt and ss_cold, re-extracted from stored design runs
-       (``doc/notes/model.md``); ff_hot and the +-1 mT range are not yet measured.
+       (``doc/notes/model.md``), and design runs read 0.0 (conv10, ff_hot) and 0.685 (conv1,
+       tt); conv1 at ss_cold and ff_hot is not yet measured.
    * - W4
      - the span rows and the CPU ceiling break CI
      - high

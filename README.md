@@ -51,7 +51,7 @@ signed counts.
 | span_10mT (design run) | <= 255 | 205, 205 | 194, 194 | not measured |
 | cal_error_10mT_typ (design run) | <= 1 % FS | 0.548 | | |
 | cal_error_10mT (design run) | <= 2 % FS | 0.548 | 0.410 | not measured |
-| model_agree_10mT (re-extracted from design runs, second attempt) | <= 1 % FS | 0.953 | 0.0 | not measured |
+| model_agree_10mT (second attempt: tt, ss_cold re-extracted from design runs of 43b9b5f; ff_hot design run of 4a3d54c) | <= 1 % FS | 0.953 | 0.0 | 0.0 |
 | conv1 rows (function, span, cal_error, model_agree, overrange) | | not measured | not measured | not measured |
 | power (whole frame at +10 mT, design run) | <= 0.8 mW | 0.487 | | |
 | offset_10mT (mean +- 3 sigma, 30 samples, schematic) | +-1.5 mT | -1.42 .. 1.14 (worst of both corners) | | not judged |
@@ -82,7 +82,8 @@ The model's first loop law (a quadratic shrink per pass) missed `model_agree_10m
 (tt) and 1.12 % FS (ss_cold). Its second takes the loop as the table of the long run's own passes
 and fits the comparators to the pulse's skew. Re-extracted from the stored block-bench logs of
 those design runs, it reads 0.953 % FS at tt (one count apart at -0.5 FS, whose pulse lies 1 ps
-from a pass boundary) and 0.0 at ss_cold (`doc/notes/model.md`). `model_agree_10mT` and
+from a pass boundary) and 0.0 at ss_cold (`doc/notes/model.md`). Design runs of 4a3d54c read
+0.0 % FS for conv10 at ff_hot and 0.685 % FS for conv1 at tt. `model_agree_10mT` and
 `model_agree_1mT` stay in `signoff/pending` until a whole sign-off run measures them at every
 corner. The drift bench reads 2.7 % (146, 148 and 152 counts per FS at -40, 27 and 85 C),
 and the transistors at 85 C moved by +1.3 % and +2.6 % (`doc/notes/drift.md`).

@@ -79,7 +79,7 @@ Your host calibrates each die once, at a known field:
 | calibrated error, +-10 mT | +-0.3 and +-0.75 FS, two-point lines | | 0.548 | 0.410 (ss_cold) | 1 % FS at tt, 2 % FS | extracted core | design runs of 43b9b5f |
 | calibrated error, +-1 mT | as above | | | | 2 % FS | not measured on this commit | |
 | model agreement, +-10 mT | calibrated field at the test fields | | 0.953 | 0.0 (ss_cold) | 1 % FS | model against extracted core | block-bench logs of the design runs of 43b9b5f, re-extracted by the model of 4a3d54c |
-| model agreement, +-1 mT | as above | | | | 1 % FS | not measured on this commit | |
+| model agreement, +-1 mT | as above | | 0.685 (tt) | | 1 % FS | model against the conversions | design run of conv1 at tt, 4a3d54c |
 | power | +10 mT, whole frame, 1.8 V, 27 C | | 0.487 | | 0.8 mW | extracted core | design runs of 43b9b5f |
 | offset before trim, +-10 mT | mean +- 3 sigma, 30 samples, tt and ss_cold | -1.42 | | 1.14 | +-1.5 mT | schematic | sign-off run of fc26fe7 |
 | offset before trim, +-1 mT | as above | -0.282 | | 0.275 | +-0.6 mT | schematic | sign-off run of fc26fe7 |
@@ -125,7 +125,8 @@ fc26fe7), while the trim moves it over -2 to 62 ps. A die whose shrink is negati
 - The model agrees with the transistors' calibrated fields to 0.953 % FS at tt and 0.0 % FS at
   ss_cold on the +-10 mT range against 1 %, re-extracted from stored design runs; one count at a
   calibration field costs 0.95 % FS, so the margin depends on where each calibration pulse falls
-  against a pass boundary. ff_hot and the +-1 mT range are not yet measured (`doc/notes/model.md`).
+  against a pass boundary. Design runs read 0.0 % FS (conv10, ff_hot) and 0.685 % FS (conv1, tt);
+  conv1 at ss_cold and ff_hot is not yet measured (`doc/notes/model.md`).
 - Standby current is leakage of off devices at 85 C: 2.4 uA at ff_hot against 0.036 uA at tt
   (`doc/notes/standby.md`). The sensor's own current through the amplifier's resistors (about
   1 uA a pin) is not drawn from VDD.

@@ -92,5 +92,15 @@ the dead-zone runs fit with no offset:
 At tt the transistors' -0.5 FS pulse lies 1 ps inside a pass boundary (131.47 passes ahead on
 the long run's table), below the 1 to 2 ps by which the block benches' pulses and the
 conversions' differ; one count at a calibration field costs 0.95 % FS. The margin to the 1 % limit
-therefore rests on which side of a pass boundary each calibration field falls. ff_hot and the
-+-1 mT range were not run with this model in this note's runs.
+therefore rests on which side of a pass boundary each calibration field falls.
+
+Design runs of commit 4a3d54c with this model (`signoff sim signoff/oveflux.toml conv10 --corner
+ff_hot`, and `conv1 --corner tt`), block benches and conversions in the same bench:
+
+| bench, corner | transistors (+-1, 0.75, 0.5, 0.3, 0.05 FS) | codes that differ | `model_err_pct` | table miss | end offset | CPU (conv + model) |
+|---|---|---|---|---|---|---|
+| conv10, ff_hot | +-200, 161, 123, 93, 56/57 | -0.05 FS: model -57, transistors -56 | 0.0 | 0.036 pass | -0.064 pass | 59.9 + 11.5 min |
+| conv1, tt | +-204, 167/168, 131, 102, 67 | -0.75 FS: model -168, transistors -167 | 0.685 | 0.020 pass | +0.319 pass | 65.9 + 12.0 min |
+
+Both lie within the 1 % limit; neither differing code is at a calibration field. conv10 at
+ff_hot printed no `power_mw`, because the power run is conv10's at tt only.
