@@ -48,11 +48,11 @@ signed counts.
 | full_scale_10mT_typ (conv10, design run) | 180-220 | 205, 205 | judged at tt only | judged at tt only |
 | full_scale_1mT_typ (conv1) | 180-220 | not measured | | |
 | function_10mT (design run) | 1 | 1 | 1 | not measured |
-| span_10mT (design run) | <= 255 | 205, 205 | 194, 194 | not measured |
+| span_10mT (design run) | <= 255 | 205, 205 | 194, 194 | 200, 200 |
 | cal_error_10mT_typ (design run) | <= 1 % FS | 0.548 | | |
-| cal_error_10mT (design run) | <= 2 % FS | 0.548 | 0.410 | not measured |
+| cal_error_10mT (design run) | <= 2 % FS | 0.548 | 0.410 | 0.520 |
 | model_agree_10mT (second attempt: tt, ss_cold re-extracted from design runs of 43b9b5f; ff_hot design run of 4a3d54c) | <= 1 % FS | 0.953 | 0.0 | 0.0 |
-| conv1 rows (function, span, cal_error, model_agree, overrange) | | not measured | not measured | not measured |
+| conv1 (design run of 4a3d54c at tt): span, cal_error_1mT, model_agree_1mT, over-range at +-5 FS | <= 255, <= 2 % FS, <= 1 % FS, 511 | 204, 204; 0.343; 0.685; 511, 511 | not measured | not measured |
 | power (whole frame at +10 mT, design run) | <= 0.8 mW | 0.487 | | |
 | offset_10mT (mean +- 3 sigma, 30 samples, schematic) | +-1.5 mT | -1.42 .. 1.14 (worst of both corners) | | not judged |
 | offset_1mT (schematic) | +-0.6 mT | -0.282 .. 0.275 (worst of both corners) | | not judged |
