@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Whole-converter conversion bench (conv10, conv1)."""
-# CPU at tt: 75 core-minutes for conv10 (63 of conversions, 12 of the model's block benches),
-# 79 at ss_cold (66 and 13), design runs of commit 43b9b5f with 14 runs sharing 8 cores.
+# CPU at tt: 138 core-minutes for conv10 (118 of conversions, 20 of the model's block benches) and
+# 141 for conv1, sign-off run of commit e572808 under the whole CI load; 75 in a design run.
 import argparse
 import concurrent.futures as cf
 import os

@@ -93,7 +93,9 @@ Review of the plan
      - one code of model difference at 0.5 FS is 1.2 % FS after calibration
      - medium
      - FS count at the top of its window; the model takes its figures from same-corner benches
-     - rows ``model_agree_10mT``, ``model_agree_1mT``. Pending: the model is not built.
+     - rows ``model_agree_10mT``, ``model_agree_1mT``: 0.953, 0.0 and 0.0 % FS (+-10 mT) and
+       0.685, 0.0 and 0.649 % FS (+-1 mT) at tt, ss_cold and ff_hot in the sign-off run of
+       e572808. Closed; the margin is one count at a calibration field (``doc/notes/model.md``).
    * - B4
      - transconductor sinks in weak inversion: 3.1 mT of offset at 3 sigma
      - high
@@ -345,11 +347,12 @@ Review of the corners and the drawn core
      - CI needs 522 core-minutes, 4.4 hours on a 2-core machine against 2
      - high
      - a loop with fewer edges a pass; new benches within their own budget
-     - CI's CPU line in the README; each bench's ``cpu_min``. Open: the sign-off run of commit
-       fc26fe7 took 640 core-minutes, but its conv benches stopped on the model's path and were cut
-       short, so that is no measure; the design runs of 43b9b5f give a conv bench 75-79
-       core-minutes with the model's block benches (12-13 of them), and the drift bench 25. The only stage found that holds the mismatch
-       costs more CPU a pass, not less (R7).
+     - CI's CPU line in the README; each bench's ``cpu_min``. Open, for the loop issue: ``.ci/run``
+       of commit e572808 took 7115 s on 8 cores and 930 core-minutes for the whole machine. The
+       six conv benches took 828 of them (123 in the model's block benches), the drift bench 41,
+       the trim bench 23 and the flow 2.6. With the whole CI load a conv bench costs 129 to 146
+       core-minutes against 71 to 79 in design runs with fewer runs beside it. The only stage
+       found that holds the mismatch costs more CPU a pass, not less (R7).
    * - R11
      - at ff, 1.62 V, 85 C with res and cap high, +-FS read +-353
      - high
@@ -398,12 +401,12 @@ Review of the revision after the corners
      - trim law and width sweep in ``doc/notes/tdc-trim.md`` (design runs): at tt the shrink
        stays within 2 % from 6.5 to 10 ns. The model takes the shrink against width from the
        loop's long run at each corner (``doc/notes/model.md``), and ``make transfer`` records the
-       calibrated error at 1 % FS steps on the model. Open: ``make transfer`` needs the
-       parameters of a whole sign-off run, which has not been made since the model's path was
-       fixed. The model's second attempt (the loop as a table of the long run's passes) reads
-       0.953 and 0.0 % FS at tt and ss_cold, re-extracted from stored design runs
-       (``doc/notes/model.md``), and design runs read 0.0 (conv10, ff_hot) and 0.685 (conv1,
-       tt); conv1 at ss_cold and ff_hot is not yet measured.
+       calibrated error at 1 % FS steps on the model. ``make transfer`` on the sign-off run of
+       e572808 (``doc/notes/model-records.md``): within 0.81 % FS at tt and 0.74 % FS at ss_cold
+       on +-10 mT, and within 1.17 % FS at 0.3 FS and above at every corner on both ranges. At
+       ff_hot the loop's count bends near its end and the error reaches -2.14 % FS (+-10 mT) and
+       -2.44 % FS (+-1 mT) below 0.11 FS. Open for the loop issue: the loop's own bow after the
+       two-point lines is not yet within 0.1 % FS.
    * - W4
      - the span rows and the CPU ceiling break CI
      - high

@@ -23,46 +23,39 @@ The datasheet is `doc/datasheet.md`.
 
 ## Status
 
-The last whole sign-off run (`.ci/run` of commit fc26fe7 in a clean clone with an empty HOME,
-4831 s on 8 cores, 640 core-minutes of CPU for the whole machine) ended SIGNOFF PASS for the drawn
-core and SIGNOFF FAIL for the converter. Both conv benches exited with an error at every corner,
-so none of their rows got a figure from that run. Two faults of the new model path caused it: the
-model's parameters reached Icarus in numpy's text form and stopped the model, and at ss_cold the
-model's block benches took an operating point that converged to a false state of the VREF/R loop
-(`doc/notes/model.md`). The planted fault `bias_no_startup` did not apply either, because its
-patch still carried the old comments of `ip/bias.sp`. All three are fixed in the commits after
-fc26fe7. conv10 at tt and ss_cold and the drift bench were run again on the fixed commit 43b9b5f as
-design runs (`signoff sim`), and the regenerated start-up fault was checked on a patched copy (the
-start-up bench read 40 us against 10). The sign-off run of the current commit has not been made.
+The last whole sign-off run is `.ci/run` of commit e572808 in a clean clone with an empty HOME:
+7115 s on 8 cores and 930 core-minutes of CPU for the whole machine. It ended SIGNOFF PASS for the
+drawn core and SIGNOFF OPEN for the converter. Every row of the specification is built and met at
+its corners except the trim search bench's three rows (`trim_dw_mid`, `trim_spread`,
+`trim_window`), which stay in `signoff/pending` after three recorded attempts, and the stretch row
+`noise_1mT`. The span to twice full scale and the passive crossing ff, 1.62 V, 85 C with res and
+cap high are listed there too. All of them belong to the loop over mismatch.
 
 ## Results
 
-Figures of the sign-off run of commit fc26fe7, except the rows of conv10, which come from the
-design runs of commit 43b9b5f at tt and ss_cold. Rows that neither run measured say so. The conv
-runs simulate the core from its extracted netlist, count at reltol 3e-5 with the KLU solver, hold
-TRIM at the mid code 16, and convert after eight idle cycles in which the blocks settle. Codes are
-signed counts.
+Figures of the sign-off run of commit e572808. The conv runs simulate the core from its extracted
+netlist, count at reltol 3e-5 with the KLU solver, hold TRIM at the mid code 16, and convert after
+eight idle cycles in which the blocks settle. Codes are signed counts.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| full_scale_10mT_typ (conv10, design run) | 180-220 | 205, 205 | judged at tt only | judged at tt only |
-| full_scale_1mT_typ (conv1) | 180-220 | not measured | | |
-| function_10mT (design run) | 1 | 1 | 1 | not measured |
-| span_10mT (design run) | <= 255 | 205, 205 | 194, 194 | 200, 200 |
-| cal_error_10mT_typ (design run) | <= 1 % FS | 0.548 | | |
-| cal_error_10mT (design run) | <= 2 % FS | 0.548 | 0.410 | 0.520 |
-| model_agree_10mT (second attempt: tt, ss_cold re-extracted from design runs of 43b9b5f; ff_hot design run of 4a3d54c) | <= 1 % FS | 0.953 | 0.0 | 0.0 |
-| conv1 (design run of 4a3d54c at tt): span, cal_error_1mT, model_agree_1mT, over-range at +-5 FS | <= 255, <= 2 % FS, <= 1 % FS, 511 | 204, 204; 0.343; 0.685; 511, 511 | not measured | not measured |
-| power (whole frame at +10 mT, design run) | <= 0.8 mW | 0.487 | | |
-| offset_10mT (mean +- 3 sigma, 30 samples, schematic) | +-1.5 mT | -1.42 .. 1.14 (worst of both corners) | | not judged |
-| offset_1mT (schematic) | +-0.6 mT | -0.282 .. 0.275 (worst of both corners) | | not judged |
-| pm_diff_gain1 / gain10 (schematic) | >= 55 deg | 77.4 / 85.2 | 81.3 / 86 | 75.4 / 85.2 |
+| full_scale_10mT_typ / full_scale_1mT_typ | 180-220 | 205 / 204 | judged at tt only | judged at tt only |
+| span_10mT / span_1mT | <= 255 | 205 / 204 | 194 / 193 | 200 / 200 |
+| function_10mT / function_1mT | 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| cal_error_10mT_typ | <= 1 % FS | 0.548 | judged at tt only | judged at tt only |
+| cal_error_10mT / cal_error_1mT | <= 2 % FS | 0.548 / 0.343 | 0.410 / 0.410 | 0.520 / 0.520 |
+| model_agree_10mT / model_agree_1mT | <= 1 % FS | 0.953 / 0.685 | 0.0 / 0.0 | 0.0 / 0.649 |
+| overrange_1mT (+-5 FS) | 511 | 511, 511 | | |
+| power (whole frame at +10 mT) | <= 0.8 mW | 0.487 | | |
+| offset_10mT (mean +- 3 sigma, 30 samples, schematic) | +-1.5 mT | -1.27 .. 1.00 | -1.42 .. 1.14 | not judged |
+| offset_1mT (schematic) | +-0.6 mT | -0.256 .. 0.250 | -0.282 .. 0.275 | not judged |
+| pm_diff_gain1 / gain10 (schematic) | >= 55 deg | 77.4 / 85.2 | 81.3 / 86.0 | 75.4 / 85.2 |
 | pm_cmfb_gain1 / gain10 (schematic) | >= 55 deg | 77.5 / 76.1 | 82.2 / 81.4 | 73.2 / 70.9 |
 | ref_startup at 1.62 / 1.98 V (schematic) | <= 10 us | 1.15 / 1.00 | 1.45 / 1.25 | 0.96 / 0.88 |
 | noise_1mT (stretch, .noise estimate, schematic) | <= 16 uT | 61.9 | 75.2 | 53.3 |
-| drift (stretch, model, design run) | <= 10 % | 2.70 | | |
+| drift (stretch, model) | <= 10 % | 4.11 | | |
 | pm_bias_loop (project row, schematic) | >= 55 deg | 72.5 | 73.7 | 71.3 |
-| split_fs (project row, schematic, core extracted) | 0.09-0.11 | 0.0967 | 0.098 | 0.0957 |
+| split_fs (project row, schematic, core extracted) | 0.09-0.11 | 0.0967 | 0.0980 | 0.0957 |
 | standby (project row, core extracted) | <= 0.1 uA | 0.035 | | |
 | trim_dw_mid (project row, 10 samples, loop alone) | > 0 ps | -544 .. 368 | -958 .. 684 | not judged |
 | trim_spread (sigma / mean at the mid code) | <= 0.15 | 2.19 | 1.91 | not judged |
@@ -70,40 +63,30 @@ signed counts.
 | logic_bench / logic_reset (RTL and model) | 0 | 0 / 0 | | |
 | flow_routed / flow_setup / flow_hold | 0 / >= 0 / >= 0 ns | 0 / 3.65 / 0.259 | | |
 
-The conv benches now convert a settled frame. Until this change they converted the first frame
-after an operating point taken with the bias off, while the loop's trim current was still
-settling, and they counted about 6 % high at tt (`doc/notes/conv-runs.md`). Every conv figure
-recorded before commit fc26fe7 carries that error. The loop's copy of the VREF/R current was
-lowered by 4 % to bring the full-scale count back near the top of its window
-(`doc/notes/tdc-trim.md`). The eleven kit buffers on COUNT and VALID, which drove no analog node,
-are gone, which saved 12 % of the CPU of a conversion.
-
-The model's first loop law (a quadratic shrink per pass) missed `model_agree_10mT` at 1.63 % FS
-(tt) and 1.12 % FS (ss_cold). Its second takes the loop as the table of the long run's own passes
-and fits the comparators to the pulse's skew. Re-extracted from the stored block-bench logs of
-those design runs, it reads 0.953 % FS at tt (one count apart at -0.5 FS, whose pulse lies 1 ps
-from a pass boundary) and 0.0 at ss_cold (`doc/notes/model.md`). Design runs of 4a3d54c read
-0.0 % FS for conv10 at ff_hot and 0.685 % FS for conv1 at tt. `model_agree_10mT` and
-`model_agree_1mT` stay in `signoff/pending` until a whole sign-off run measures them at every
-corner. The drift bench reads 2.7 % (146, 148 and 152 counts per FS at -40, 27 and 85 C),
-and the transistors at 85 C moved by +1.3 % and +2.6 % (`doc/notes/drift.md`).
+The model's second loop law, the table of the long run's own passes, agrees with the
+transistors within the limit at every corner (`doc/notes/model.md`); the margin is one count at a
+calibration field, which costs 0.95 % FS. On the model's transfer curve in 1 % FS steps
+(`make transfer`, `doc/notes/model-records.md`) the calibrated error stays within 1.17 % FS at
+0.3 FS and above at every corner, and reaches -2.44 % FS below 0.11 FS at ff_hot, where the loop's
+count bends near its end. Over the offset bench's 30 front-end samples (`make mismatch`) it stays
+within 1.56 % FS at the test fields. The drift bench reads 4.11 % (144 to 152 counts per FS from
+-40 to 85 C), and the transistors at 85 C moved by +1.3 % and +2.6 % (`doc/notes/drift.md`).
 
 The controller's bench around the model runs 53 checks (frames and VALID, sign, both ranges,
 saturation on LOOP_ACT and on the upper counter's overflow, EN falling mid-frame, a RANGE change)
 with no failure, and its reset test finds no unknown output. The stock OpenROAD flow routes it
 with no violation, with a worst slack of 3.65 ns (setup) and 0.259 ns (hold) at the slow and fast
-corners with a 5 % derate (`doc/notes/ctrl-flow.md`). The planted faults `ctrl_upper_rising`
-(11 failed checks) and `gm_half_degeneration` (split 0.17 against 0.09 to 0.11) were caught in
-the sign-off run of fc26fe7, and `core_mim_top_via` in the core's.
+corners with a 5 % derate (`doc/notes/ctrl-flow.md`). The planted faults
+`gm_half_degeneration`, `ctrl_upper_rising` and `bias_no_startup` were caught in that run, and
+`core_mim_top_via` in the core's.
 
-The sign-off run of fc26fe7 took 4831 s on 8 cores and 640 core-minutes for the whole machine,
-which is not a measure of a passing run: its conv benches stopped at the end of their conversions,
-and the last twelve conversions were stopped by hand once the model's fault was found. Of the new
-benches, the flow used 2.05 core-minutes, the logic bench 0.002, the split and standby decks under
-a minute together, and the trim bench 17.7. The model's block benches inside a conv bench
-took 12.1 core-minutes at tt and 13.3 at ss_cold beside 63 and 66 of conversions, and the drift bench 24.8 (design runs of 43b9b5f); over six conv benches that is about 75 core-minutes for the model and 25 for drift. That is well past the 200 core-minutes that a 2-core CI machine finishes in its two
-hours, and past the 40 core-minutes that this change was given; the loop's passes are still
-nearly all of it (`doc/notes/conv-runs.md`).
+CI's CPU is far over its budget. Of the 930 core-minutes, the six conv benches took 828 (123 of
+them in the model's block benches), the drift bench 41, the trim bench 23, the flow 2.6 and the
+logic bench under 0.01. With the whole CI load on the machine a conv bench costs 129 to 146
+core-minutes, against 71 to 79 in design runs with fewer runs beside it. A 2-core machine would
+need about eight hours against the two that it has, and the loop's passes are nearly all of it
+(`doc/notes/conv-runs.md`). The loop that fixes the mismatch is also the one that must cut the CPU
+a pass.
 
 ## Commands
 

@@ -13,11 +13,10 @@ sections 2.2 to 2.4.
 - 1.62 to 1.98 V, -40 to 85 C, SKY130 1.8 V devices.
 - Calibrated by your host with one two-point line for each sign, after a 5-bit trim of the loop.
 
-The figures below come from the sign-off run of commit fc26fe7 (SIGNOFF PASS for the drawn
-core, SIGNOFF FAIL for the converter, whose conv benches stopped on the model's path) and from
-design runs of commit 43b9b5f for the whole converter on the +-10 mT range at tt and ss_cold.
-Each row names its run and whether it comes from the schematic, the extracted core or the model.
-The README's status section tells what is still to be run.
+The figures below come from the sign-off run of commit e572808 (`.ci/run` in a clean clone with
+an empty HOME: SIGNOFF PASS for the drawn core, SIGNOFF OPEN for the converter, whose open items
+are the loop's trim rows and its span). Each row says whether it comes from the schematic, the
+extracted core or the model. One row comes from a design run, and says so.
 
 ## Block diagram
 
@@ -74,32 +73,55 @@ Your host calibrates each die once, at a known field:
 
 | row | condition | min | typ | max | limit | source | run |
 |---|---|---|---|---|---|---|---|
-| full-scale count, +-10 mT | +-10 mT, TRIM 16 | 194, 194 (ss_cold) | 205, 205 | | 180 to 220 at tt; at most 255 | extracted core | design runs of 43b9b5f |
-| full-scale count, +-1 mT | +-1 mT, TRIM 16 | | | | 180 to 220 at tt; at most 255 | not measured on this commit | |
-| calibrated error, +-10 mT | +-0.3 and +-0.75 FS, two-point lines | | 0.548 | 0.410 (ss_cold) | 1 % FS at tt, 2 % FS | extracted core | design runs of 43b9b5f |
-| calibrated error, +-1 mT | as above | | | | 2 % FS | not measured on this commit | |
-| model agreement, +-10 mT | calibrated field at the test fields | | 0.953 | 0.0 (ss_cold) | 1 % FS | model against extracted core | block-bench logs of the design runs of 43b9b5f, re-extracted by the model of 4a3d54c |
-| model agreement, +-1 mT | as above | | 0.685 (tt) | | 1 % FS | model against the conversions | design run of conv1 at tt, 4a3d54c |
-| power | +10 mT, whole frame, 1.8 V, 27 C | | 0.487 | | 0.8 mW | extracted core | design runs of 43b9b5f |
-| offset before trim, +-10 mT | mean +- 3 sigma, 30 samples, tt and ss_cold | -1.42 | | 1.14 | +-1.5 mT | schematic | sign-off run of fc26fe7 |
-| offset before trim, +-1 mT | as above | -0.282 | | 0.275 | +-0.6 mT | schematic | sign-off run of fc26fe7 |
-| amplifier phase margin | both gains, differential and CMFB, three corners | 70.9 | | | 55 deg | schematic | sign-off run of fc26fe7 |
-| bias loop phase margin | VREF/R loop, three corners | 71.3 | | | 55 deg (project row) | schematic | sign-off run of fc26fe7 |
-| reference start-up | 1 us supply ramp, 1.62 and 1.98 V, three corners | | | 1.45 | 10 us | schematic | sign-off run of fc26fe7 |
-| transconductor split at full scale | +-100 mV, three corners | 0.0957 | 0.0967 | 0.098 | 0.09 to 0.11 (project row) | schematic, core extracted | sign-off run of fc26fe7 |
-| standby current | EN low, CLK running, 1.8 V, 27 C | | 0.035 uA | | 0.1 uA (project row) | extracted core | sign-off run of fc26fe7 |
+| full-scale count, +-10 mT | +-10 mT, TRIM 16 | 194 (ss_cold) | 205 | 205 (tt) | 180 to 220 at tt; at most 255 | extracted core | sign-off run of e572808 |
+| full-scale count, +-1 mT | +-1 mT, TRIM 16 | 193 (ss_cold) | 204 | 204 (tt) | 180 to 220 at tt; at most 255 | extracted core | sign-off run of e572808 |
+| calibrated error, +-10 mT | +-0.3 and +-0.75 FS, two-point lines | | 0.548 | 0.548 (tt) | 1 % FS at tt, 2 % FS | extracted core | sign-off run of e572808 |
+| calibrated error, +-1 mT | as above | | 0.343 | 0.520 (ff_hot) | 2 % FS | extracted core | sign-off run of e572808 |
+| model agreement, +-10 mT | calibrated field at the test fields | 0.0 (ss_cold, ff_hot) | 0.953 | 0.953 (tt) | 1 % FS | model against extracted core | sign-off run of e572808 |
+| model agreement, +-1 mT | as above | 0.0 (ss_cold) | 0.685 | 0.685 (tt) | 1 % FS | model against extracted core | sign-off run of e572808 |
+| over-range, +-1 mT | +-5 FS | | 511, 511 | | 511 | extracted core | sign-off run of e572808 |
+| power | +10 mT, whole frame, 1.8 V, 27 C | | 0.487 mW | | 0.8 mW | extracted core | sign-off run of e572808 |
+| offset before trim, +-10 mT | mean +- 3 sigma, 30 samples, tt and ss_cold | -1.42 mT | | 1.14 mT | +-1.5 mT | schematic | sign-off run of e572808 |
+| offset before trim, +-1 mT | as above | -0.282 mT | | 0.275 mT | +-0.6 mT | schematic | sign-off run of e572808 |
+| amplifier phase margin | both gains, differential and CMFB, three corners | 70.9 deg | | | 55 deg | schematic | sign-off run of e572808 |
+| bias loop phase margin | VREF/R loop, three corners | 71.3 deg | | | 55 deg (project row) | schematic | sign-off run of e572808 |
+| reference start-up | 1 us supply ramp, 1.62 and 1.98 V, three corners | | | 1.45 us | 10 us | schematic | sign-off run of e572808 |
+| transconductor split at full scale | +-100 mV, three corners | 0.0957 | 0.0967 | 0.098 | 0.09 to 0.11 (project row) | schematic, core extracted | sign-off run of e572808 |
+| standby current | EN low, CLK running, 1.8 V, 27 C | | 0.035 uA | | 0.1 uA (project row) | extracted core | sign-off run of e572808 |
 | standby current at 85 C | EN low, ff, 1.98 V | | | 2.39 uA | not a row | extracted core | design run, `doc/notes/standby.md` |
-| input-referred noise, +-1 mT | 10 kHz band, .noise estimate, three corners | | 61.9 uT | 75.2 uT | 16 uT (stretch) | schematic | sign-off run of fc26fe7 |
-| sensitivity drift | -40 and 85 C against 27 C, tt, 1.8 V | | | 2.70 | 10 % (stretch) | model | design runs of 43b9b5f |
-| controller slack | slow and fast corners, 5 % derate | 0.259 ns (hold), 3.65 ns (setup) | | | 0 ns | OpenROAD flow | sign-off run of fc26fe7 |
-| controller bench | 53 checks, reset test | 0 failed, 0 unknown | | | 0 | RTL and model | sign-off run of fc26fe7 |
+| input-referred noise, +-1 mT | 10 kHz band, .noise estimate, three corners | 53.3 uT (ff_hot) | 61.9 uT | 75.2 uT (ss_cold) | 16 uT (stretch) | schematic | sign-off run of e572808 |
+| sensitivity drift | -40 and 85 C against 27 C, tt, 1.8 V | | | 4.11 % | 10 % (stretch) | model | sign-off run of e572808 |
+| controller slack | slow and fast corners, 5 % derate | 0.259 ns (hold), 3.65 ns (setup) | | | 0 ns | OpenROAD flow | sign-off run of e572808 |
+| controller bench | 53 checks, reset test | 0 failed, 0 unknown | | | 0 | RTL and model | sign-off run of e572808 |
+
+The conv benches convert one field a run on transistors (core extracted, TRIM at 16). On the
++-10 mT range they read +-205, 168, 131 or 132, 102 and 67 at +-1, 0.75, 0.5, 0.3 and 0.05 FS at
+tt, +-194, 163, 133, 109 and 79 at ss_cold, and +-200, 161, 123, 93 and 56 or 57 at ff_hot. The
+step from 0.75 to 1 FS lies within 0.968 to 1.033 of the step from 0.5 to 0.75 FS on both ranges
+at every corner.
 
 ## Typical curves
 
-`doc/plots.py` draws code against field, calibrated error against field, count against pulse
-width at the three corners and the amplifier's loop gain, each from the sign-off run named in its
-caption. They are not committed yet, because the one sign-off run since the model was built
-stopped in its conv benches (see the README's status). The core's layout:
+`doc/plots.py` draws these from the sign-off run of e572808: the transistors' codes from the conv
+benches (core extracted), the model's curves from `make transfer` on the parameters that those
+benches wrote, the loop's count from the long run of the model's block benches (schematic), and
+the amplifier's loop gain from its own deck at tt (schematic).
+
+![Code against field](code_vs_field.png)
+
+![Calibrated error against field](cal_error.png)
+
+The model's calibrated error in 1 % FS steps (`make transfer`, `doc/notes/model-records.md`) stays
+within 0.81 % FS at tt and 0.74 % FS at ss_cold over the whole range on +-10 mT. At ff_hot it
+reaches -2.14 % FS at -0.05 FS on +-10 mT and -2.44 % FS at -0.06 FS on +-1 mT, because the
+loop's count bends near its end (below) and the two-point lines do not follow the bend. Below
+about 0.2 FS at ff_hot, plan for up to 2.5 % FS.
+
+![Loop count against pulse width](count_vs_width.png)
+
+![Amplifier loop gain](loop_gain.png)
+
+The core's layout:
 
 ![Core layout](core_layout.png)
 
@@ -108,11 +130,11 @@ stopped in its conv benches (see the README's status). The core's layout:
 These items are open in `signoff/pending` or are figures that you should plan around.
 
 - The loop's shrink per pass spreads over mismatch far beyond what the trim can correct. The trim
-  bench (loop alone, 10 fixed-seed samples) gave a shrink per pass at the mid code from -544 to +368 ps at tt and from -958 to
-+684 ps at ss_cold, sigma over mean 2.19 and 1.91, against 31.8 ps nominal at tt (sign-off run of
-fc26fe7), while the trim moves it over -2 to 62 ps. A die whose shrink is negative at the mid
-  code latches, so it reads saturation at every field. The three attempts at the loop's stages
-  are recorded in `doc/notes/tdc-mismatch.md`.
+  bench (loop alone, 10 fixed-seed samples) gave a shrink per pass at the mid code from -544 to
+  +368 ps at tt and from -958 to +684 ps at ss_cold, sigma over mean 2.19 and 1.91, against
+  31.8 ps nominal at tt (sign-off run of e572808), while the trim moves it over -2 to 64 ps. A die
+  whose shrink is negative at the mid code latches, so it reads saturation at every field. The
+  three attempts at the loop's stages are recorded in `doc/notes/tdc-mismatch.md`.
 - The loop counts up to about 1.4 full scales and latches above, so fields between about 1.4 and
   2 FS (or full scale plus a large offset) read +-511 instead of a count (`doc/notes/tdc-span.md`).
 - At the passive crossing ff, 1.62 V, 85 C with resistors and capacitors at their high corner,
@@ -122,11 +144,9 @@ fc26fe7), while the trim moves it over -2 to 62 ps. A die whose shrink is negati
 - The noise estimate (stretch row `noise_1mT`, from .noise) is 61.9 uT rms at tt against
   16 uT. The loop's flicker noise carries about 90 % of it, and the estimate leaves out the
   trim's RC edges (`doc/notes/noise-estimate.md`).
-- The model agrees with the transistors' calibrated fields to 0.953 % FS at tt and 0.0 % FS at
-  ss_cold on the +-10 mT range against 1 %, re-extracted from stored design runs; one count at a
-  calibration field costs 0.95 % FS, so the margin depends on where each calibration pulse falls
-  against a pass boundary. Design runs read 0.0 % FS (conv10, ff_hot) and 0.685 % FS (conv1, tt);
-  conv1 at ss_cold and ff_hot is not yet measured (`doc/notes/model.md`).
+- Over the front end's mismatch (the offset bench's 30 samples, loop without mismatch, `make
+  mismatch` on the model), the calibrated error at the test fields reaches 0.68 % FS at tt and
+  1.45 % FS at ss_cold on +-10 mT, and 1.32 and 1.56 % FS on +-1 mT (`doc/notes/model-records.md`).
 - Standby current is leakage of off devices at 85 C: 2.4 uA at ff_hot against 0.036 uA at tt
   (`doc/notes/standby.md`). The sensor's own current through the amplifier's resistors (about
   1 uA a pin) is not drawn from VDD.

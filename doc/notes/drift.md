@@ -27,3 +27,11 @@ The drift bench on commit 43b9b5f (design run, `signoff sim signoff/oveflux.toml
 tt`, 24.8 CPU minutes) read 146, 148 and 152 counts per FS at -40, 27 and 85 C on both signs, a
 largest change of 2.7 %. At 85 C the model reads +2.7 % against the transistors' +1.3 % and
 +2.6 %, within a count of the quantisation.
+
+The sign-off run of e572808 (`.ci/run`, the loop as the table of the long run's passes, 41.3
+CPU minutes beside the whole CI load) read 144 and 142 counts per FS at -40 C, 146 and 146 at
+27 C, and 152 and 150 at 85 C (positive and negative), a largest change of 4.11 %, at 85 C on
+the positive side. At 85 C the model now reads +4.1 % and +2.7 % against the transistors' +1.3 %
+and +2.6 %. The table follows the long run's passes at each temperature, so a count at the
+calibration fields moves with where each pulse falls against a pass boundary: one count at 146
+counts per FS is 0.7 %.

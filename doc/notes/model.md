@@ -104,3 +104,22 @@ ff_hot`, and `conv1 --corner tt`), block benches and conversions in the same ben
 
 Both lie within the 1 % limit; neither differing code is at a calibration field. conv10 at
 ff_hot printed no `power_mw`, because the power run is conv10's at tt only.
+
+## Sign-off run of e572808
+
+`.ci/run` in a clean clone measured `model_err_pct` at every corner (block benches and
+conversions in the same conv bench, core extracted). Every figure lies within the 1 % FS limit,
+so `model_agree_10mT` and `model_agree_1mT` left `signoff/pending`.
+
+| bench, corner | codes that differ (model, transistors) | `model_err_pct` | table miss | end offset |
+|---|---|---|---|---|
+| conv10, tt | -0.5 FS: -132, -131 | 0.953 | 0.022 pass | 0 |
+| conv10, ss_cold | none | 0.0 | 0.018 pass | +0.046 pass |
+| conv10, ff_hot | -0.05 FS: -57, -56 | 0.0 | 0.036 pass | -0.064 pass |
+| conv1, tt | -0.75 FS: -168, -167 | 0.685 | 0.020 pass | +0.319 pass |
+| conv1, ss_cold | none | 0.0 | 0.018 pass | -0.040 pass |
+| conv1, ff_hot | +-1 FS: +-199, +-200; +-0.75 FS: +-160, +-161; +-0.5 FS: +-122, +-123; +0.05 FS: 56, 57 | 0.649 | 0.036 pass | 0 |
+
+At ff_hot on +-1 mT the model reads one count low at both calibration fields of each sign, and
+the lines absorb most of it. The block benches took 19.1 to 22.1 core-minutes a conv bench in
+this run, against 11.5 to 13.3 in design runs with fewer runs sharing the machine.
