@@ -335,7 +335,11 @@ Review of the corners and the drawn core
        virtual environment): both installed; ``.ci/run`` in a clean clone. In a fresh clone of
        commit fc26fe7 with an empty HOME, ``make test`` ran ``setup.sh`` and 178 tests passed, and
        ``make run`` was stopped inside ``setup.sh``, because the sign-off run used the
-       machine. The set-up is fixed; a whole ``make run`` in a fresh clone is still to be shown.
+       machine. In a fresh clone of commit e572808 with an empty HOME, ``make run`` ran through
+       (30 min on 8 cores, 202 core-minutes; the same codes and figures as the sign-off run), and
+       ``.ci/run``, which calls ``setup.sh`` and ``make check``, passed in another clean clone with
+       an empty HOME. On this machine every package was already installed, so ``setup.sh`` had
+       nothing to fetch in either. Fixed.
    * - R9
      - the loop's mismatch deck is in no folder
      - medium
