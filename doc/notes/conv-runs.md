@@ -154,3 +154,24 @@ The eleven kit buffers on COUNT and VALID drove no analog node, so the co-simula
 drives those pins directly (`ip/ctrl_cosim.sp`). The +0.3 FS field at tt gave the same code (102)
 in 358 s of CPU against 408 s with the buffers, the two decks run side by side (design runs on
 the working tree on top of commit 91390c7).
+
+## One run a core
+
+**Seen.** In the sign-off run of e572808 a conv bench took 129 to 146 core-minutes, against 71 to
+79 in design runs with fewer runs beside it, and `make run` (two conv benches, 24 runs on
+8 cores) took about 101 a bench. signoff starts every bench at once, and each conv bench runs four
+conversions and two block-bench runs, so about 36 ngspice processes shared 8 cores.
+
+**Cause.** A run's CPU grows with the number of runs that share the cores. The deck of conv10 at
++0.05 FS, tt, from that sign-off run, run again on an otherwise idle machine (same code, 67):
+
+| runs at once on 8 cores | CPU a run | wall a run |
+|---|---|---|
+| 4 | 235-253 s | 238-256 s |
+| 8 | 252-276 s | 254-279 s |
+| about 36 (the sign-off run) | 400 s | 1723 s |
+
+**Fix.** `benches/spice_run.py` holds one of a lock file a core (under the temporary folder,
+shared by every bench on the machine) for the life of each ngspice run, so no more runs than
+cores go at once; the others wait for a free one. A run's printed wall time starts when it gets
+its core. The codes do not change, since each run is the same deck.
