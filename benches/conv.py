@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Whole-converter conversion bench (conv10, conv1)."""
-# CPU at tt: 138 core-minutes for conv10 (118 of conversions, 20 of the model's block benches) and
-# 141 for conv1, sign-off run of commit e572808 under the whole CI load; 75 in a design run.
+# CPU at tt: 101 core-minutes for conv10 (87 of conversions, 14 of the model's block benches) and
+# 99 for conv1, sign-off run of commit 5842eb5 with one ngspice a core; 75 in a design run.
 import argparse
 import concurrent.futures as cf
 import os

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Sensitivity drift over temperature (drift), on the model."""
-# CPU at tt: 41.3 core-minutes (three temperatures, sign-off run of commit e572808; 24.8 in a design run)
+# CPU at tt: 27.6 core-minutes (three temperatures, sign-off run of commit 5842eb5)
 import concurrent.futures as cf
 import os
 import re

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Trim search bench: one die's shrink per pass over its trim codes (loop alone)."""
-# CPU a corner and sample in the sign-off run of commit e572808: 0.9-1.5 minutes (eight
-# loop-alone runs), 23.4 core-minutes for the 20 runs.
+# CPU of the 20 samples in the sign-off run of commit 5842eb5: 19.5 core-minutes (eight
+# loop-alone runs a sample).
 import os
 import sys
 from pathlib import Path

@@ -352,10 +352,12 @@ Review of the corners and the drawn core
      - high
      - a loop with fewer edges a pass; new benches within their own budget
      - CI's CPU line in the README; each bench's ``cpu_min``. Open, for the loop issue: ``.ci/run``
-       of commit e572808 took 7115 s on 8 cores and 930 core-minutes for the whole machine. The
-       six conv benches took 828 of them (123 in the model's block benches), the drift bench 41,
-       the trim bench 23 and the flow 2.6. With the whole CI load a conv bench costs 129 to 146
-       core-minutes against 71 to 79 in design runs with fewer runs beside it. The only stage
+       of commit e572808 took 7115 s on 8 cores and 930 core-minutes, with about 36 ngspice
+       runs sharing 8 cores. Commit 5842eb5 runs at most one a core (``benches/spice_run.py``),
+       and its ``.ci/run`` took 5421 s and 671 core-minutes with the same figures: the conv
+       benches 593 (86 in the model's block benches), drift 28, trim 19, flow 2.4. That is within
+       the 100 minutes on 8 cores, but far over the 40 core-minutes that this change was given
+       and the 200 of CI. The only stage
        found that holds the mismatch costs more CPU a pass, not less (R7).
    * - R11
      - at ff, 1.62 V, 85 C with res and cap high, +-FS read +-353

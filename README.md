@@ -24,7 +24,9 @@ The datasheet is `doc/datasheet.md`.
 ## Status
 
 The last whole sign-off run is `.ci/run` of commit e572808 in a clean clone with an empty HOME:
-7115 s on 8 cores and 930 core-minutes of CPU for the whole machine. It ended SIGNOFF PASS for the
+7115 s on 8 cores and 930 core-minutes of CPU for the whole machine. `.ci/run` of commit 5842eb5,
+which runs at most one ngspice a core, gave the same figures in 5421 s and 671 core-minutes. Both
+ended SIGNOFF PASS for the
 drawn core and SIGNOFF OPEN for the converter. Every row of the specification is built and met at
 its corners except the trim search bench's three rows (`trim_dw_mid`, `trim_spread`,
 `trim_window`), which stay in `signoff/pending` after three recorded attempts, and the stretch row
@@ -80,13 +82,14 @@ corners with a 5 % derate (`doc/notes/ctrl-flow.md`). The planted faults
 `gm_half_degeneration`, `ctrl_upper_rising` and `bias_no_startup` were caught in that run, and
 `core_mim_top_via` in the core's.
 
-CI's CPU is far over its budget. Of the 930 core-minutes, the six conv benches took 828 (123 of
-them in the model's block benches), the drift bench 41, the trim bench 23, the flow 2.6 and the
-logic bench under 0.01. With the whole CI load on the machine a conv bench costs 129 to 146
-core-minutes, against 71 to 79 in design runs with fewer runs beside it. A 2-core machine would
-need about eight hours against the two that it has, and the loop's passes are nearly all of it
-(`doc/notes/conv-runs.md`). The loop that fixes the mismatch is also the one that must cut the CPU
-a pass.
+CI's CPU is far over its budget. In `.ci/run` of commit 5842eb5 (5421 s on 8 cores, 671
+core-minutes for the whole machine) the six conv benches took 593 core-minutes (86 of them in the
+model's block benches), the drift bench 28, the trim bench 19, the flow 2.4 and the logic bench
+under 0.01. Before that commit every bench's runs went at once, about 36 ngspice processes on
+8 cores, and the same run took 7115 s and 930 core-minutes with the same figures
+(`doc/notes/conv-runs.md`). A 2-core machine would still need about five and a half hours
+against the two that it has, and the loop's passes are nearly all of it. The loop that fixes the
+mismatch is also the one that must cut the CPU a pass.
 
 ## Commands
 

@@ -175,3 +175,7 @@ conversions and two block-bench runs, so about 36 ngspice processes shared 8 cor
 shared by every bench on the machine) for the life of each ngspice run, so no more runs than
 cores go at once; the others wait for a free one. A run's printed wall time starts when it gets
 its core. The codes do not change, since each run is the same deck.
+
+**Result.** `.ci/run` of commit 5842eb5 in a clean clone gave every figure of the run of e572808
+unchanged, in 5421 s and 671 core-minutes against 7115 s and 930. A conv bench took 91 to 106
+core-minutes (78 to 90 of conversions), against 129 to 146.
