@@ -1,5 +1,5 @@
 * Bias VREF/R loop gain
-* CPU at tt: under 2 s
+* CPU at tt: 0.5 s
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}

@@ -278,6 +278,12 @@ Found while fixing the first cut
      - as X1: a loop that tracks the ramp keeps the count near its tt value
      - conv10 at +-FS at that crossing, design runs (``doc/notes/crossings.md``): 126 with the
        longer degeneration (D2). Open, no row: the count window is specified at tt.
+   * - X3
+     - the bias loop's margin, read 15 to 17 deg high by voltage injection alone, is 52.2 deg at
+       ss, 1.98 V, -40 C, res and cap low
+     - medium
+     - double injection, circuit unchanged
+     - ``bias_loop`` crossings runs (``doc/notes/crossings.md``). Open (``crossing_ss_rc_low``).
    * - D1
      - the first drawn comparator is 4.1 ns slow against 1.5 ns on the schematic (8-16 fF of
        wiring on each slow inner net), and the converter on the extracted core reads 1.18 % FS

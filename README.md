@@ -31,7 +31,9 @@ drawn core and SIGNOFF OPEN for the converter. Every row of the specification is
 its corners except the trim search bench's three rows (`trim_dw_mid`, `trim_spread`,
 `trim_window`), which stay in `signoff/pending` after three recorded attempts, and the stretch row
 `noise_1mT`. The span to twice full scale and the passive crossing ff, 1.62 V, 85 C with res and
-cap high are listed there too. All of them belong to the loop over mismatch.
+cap high are listed there too, and belong to the loop over mismatch as the trim rows do. The list
+also holds the bias loop's phase margin at ss, 1.98 V, -40 C with res and cap low (52.2 deg
+against the project's 55 deg row, `doc/notes/crossings.md`).
 
 ## Results
 

@@ -69,13 +69,16 @@ Your host calibrates each die once, at a known field:
 2. Read the codes at +-0.5 and +-1 FS. The two points of each sign give a line, and
    `oveflux.calibrate.field_of` turns a later code into a field.
 
+Lines taken at one temperature give the table's calibrated error at that temperature only.
+Across -40 to 85 C the sensitivity moves by up to the drift row's figure.
+
 ## Electrical characteristics
 
 | row | condition | min | typ | max | limit | source | run |
 |---|---|---|---|---|---|---|---|
 | full-scale count, +-10 mT | +-10 mT, TRIM 16 | 194 (ss_cold) | 205 | 205 (tt) | 180 to 220 at tt; at most 255 | extracted core | sign-off run of e572808 |
 | full-scale count, +-1 mT | +-1 mT, TRIM 16 | 193 (ss_cold) | 204 | 204 (tt) | 180 to 220 at tt; at most 255 | extracted core | sign-off run of e572808 |
-| calibrated error, +-10 mT | +-0.3 and +-0.75 FS, two-point lines | | 0.548 | 0.548 (tt) | 1 % FS at tt, 2 % FS | extracted core | sign-off run of e572808 |
+| calibrated error, +-10 mT | +-0.3 and +-0.75 FS, two-point lines taken at the same supply and temperature | | 0.548 | 0.548 (tt) | 1 % FS at tt, 2 % FS | extracted core | sign-off run of e572808 |
 | calibrated error, +-1 mT | as above | | 0.343 | 0.520 (ff_hot) | 2 % FS | extracted core | sign-off run of e572808 |
 | model agreement, +-10 mT | calibrated field at the test fields | 0.0 (ss_cold, ff_hot) | 0.953 | 0.953 (tt) | 1 % FS | model against extracted core | sign-off run of e572808 |
 | model agreement, +-1 mT | as above | 0.0 (ss_cold) | 0.685 | 0.685 (tt) | 1 % FS | model against extracted core | sign-off run of e572808 |

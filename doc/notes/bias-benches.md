@@ -39,11 +39,15 @@ on each output with a 0 V ammeter (VM_*) in series.
 | bench | measures | CPU at tt |
 |---|---|---|
 | bias | operating currents in uA and the supply current, then the power-down current (a design bench) | - |
-| bias_loop | loop gain of the VREF/R loop (OTA, pass device, R_B): pm_bias in degrees, the unity-gain frequency and T(0) | under 2 s |
+| bias_loop | loop gain of the VREF/R loop (OTA, pass device, R_B): pm_bias in degrees, the unity-gain frequency and T(0) | 0.5 s |
 | startup | t95_us from a 1 us supply ramp | about 2 s |
 
-bias_loop injects a voltage at the OTA's sensing gate (RXS). The loop's impedance ratio there is
-that of a gate, so T = -v(rxf)/v(rxs).
+bias_loop breaks the loop between RXF and RXS and measures it by double injection (Middlebrook).
+One AC run drives a series voltage source from RXF to RXS and gives Tv = -v(rxf)/v(rxs), a second
+drives a current into RXF and gives Ti from the current that flows on into RXS, and
+T = (Tv Ti - 1)/(Tv + Ti + 2). Voltage injection alone is not enough here, because near the
+20 MHz crossover the gate capacitance at RXS has an impedance of the same order as RXF's (the
+pass device's drain and R_B).
 
 startup ramps the supply from 0 to {vdd} in 1 us through 0.5 Ohm, with EN tied high. t95_us is
 the later of two times: when the beta-multiplier copy (IB_AMP) and when the VREF/R copy (IR_GM)

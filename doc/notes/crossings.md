@@ -3,7 +3,8 @@
 CI holds the rows at tt, ss_cold and ff_hot. The specification's ranges also allow the crossings
 below, where process, supply, temperature and the passives pull in different directions. Each
 block's shortest bench was run once at every crossing that bears on it. Every block works at every
-crossing. What breaks is the converter's count range, which depends on how the ramp and the loop
+crossing, but the bias loop's phase margin falls under the project's 55 deg row at ss_cold_rc_low.
+What breaks is the converter's count range, which depends on how the ramp and the loop
 move apart: at ff devices with high poly resistance and MIM capacitance, full scale comes out over
 the 255-count span.
 
@@ -58,7 +59,9 @@ uncommitted change was in the work tree while the analog benches ran. ip/ramp.sp
 two 10 fF ramp wire loads (CWA, CWB), so comp_ramp and headroom ran without them. That
 shortens the full-scale pulse by about 1 % (estimated from the ramp node's 1 pF, not run).
 The other uncommitted edits in ip/ at that time changed comments only. The loop, pulse former,
-drive and counter ran on the committed netlists.
+drive and counter ran on the committed netlists. The bias_loop rows are later: commit d31f4d4,
+whose deck measures by double injection, `signoff sim benches/crossings.toml bias_loop
+--schematic`, one run at 05:48 UTC on 2026-12-25.
 
 | block | bench | crossing | figures | works | reason |
 |---|---|---|---|---|---|
@@ -70,10 +73,10 @@ drive and counter ran on the committed netlists.
 | bias | startup | ff_hot_rc_high_vdd_1.98 | t95_us 0.9282, ib_final_ua 4.853, ir_final_ua 8.162 | yes |  |
 | bias | startup | ss_cold_rc_low_vdd_1.62 | t95_us 1.212, ib_final_ua 5.126, ir_final_ua 12.31 | yes |  |
 | bias | startup | ss_cold_rc_low_vdd_1.98 | t95_us 1.066, ib_final_ua 5.652, ir_final_ua 12.32 | yes |  |
-| bias | bias_loop | ss_cold_hv | pm_bias 72.87, fu_bias_mhz 19.68, t0_bias 456.3 | yes |  |
-| bias | bias_loop | ff_hot_lv | pm_bias 70.89, fu_bias_mhz 20.73, t0_bias 285.2 | yes |  |
-| bias | bias_loop | ff_hot_rc_high | pm_bias 74.28, fu_bias_mhz 14.03, t0_bias 299.1 | yes |  |
-| bias | bias_loop | ss_cold_rc_low | pm_bias 69.54, fu_bias_mhz 28.57, t0_bias 433.6 | yes |  |
+| bias | bias_loop | ss_cold_hv | pm_bias 56.56, fu_bias_mhz 22.41, t0_bias 456.3 | yes |  |
+| bias | bias_loop | ff_hot_lv | pm_bias 56.69, fu_bias_mhz 23.19, t0_bias 285.2 | yes |  |
+| bias | bias_loop | ff_hot_rc_high | pm_bias 61.24, fu_bias_mhz 15.69, t0_bias 299.1 | yes |  |
+| bias | bias_loop | ss_cold_rc_low | pm_bias 52.18, fu_bias_mhz 32.51, t0_bias 433.6 | no | pm_bias 52.18 under 55 |
 | amplifier | loopgain | ss_cold_hv | pm_dm_g1 81.81, pm_dm_g10 86.27, pm_cm_g1 82.17, pm_cm_g10 81.36 | yes |  |
 | amplifier | loopgain | ff_hot_lv | pm_dm_g1 75.27, pm_dm_g10 85.17, pm_cm_g1 73.18, pm_cm_g10 70.94 | yes |  |
 | amplifier | loopgain | ff_hot_rc_high | pm_dm_g1 79.41, pm_dm_g10 85.88, pm_cm_g1 78.93, pm_cm_g10 77.59 | yes |  |
@@ -123,13 +126,15 @@ drive and counter ran on the committed netlists.
 | counter | tdc_count | fs_cold | q_13 5, q_clr 0, q_5 5, ck_min_ps 216.3 | yes |  |
 | counter | tdc_count | fs_hot | q_13 5, q_clr 0, q_5 5, ck_min_ps 217.7 | yes |  |
 
-Every row that these benches feed is met at every crossing. The lowest figures are a phase margin
-of 70.9 deg (CMFB, gain 10, ff_hot_lv, the same as ff_hot), a bias-loop margin of 69.5 deg
-(ss_cold_rc_low) and a start-up of 1.44 us (ss_cold_hv at 1.62 V, which is ss_cold). The
-least saturation margin in the ramp stack is 26 mV (input cascode, ff_hot_lv), against 21 mV at
-ff_hot. The shrink pair keeps a ratio of at least 2.24 (fs_hot), and the loop shrinks, comes to
-rest, latches and releases at every crossing, with dW from 26.4 to 38.2 ps. The pedestal stays
-1.36 to 1.74 ns above the loop's dead zone, so a zero field counts 39 to 57.
+Every row that these benches feed is met at every crossing except the bias loop's phase margin,
+which is 52.2 deg at ss_cold_rc_low against the project's 55 deg row (pending
+`crossing_ss_rc_low`). The lowest figures are that margin, an amplifier phase margin of 70.9 deg
+(CMFB, gain 10, ff_hot_lv, the same as ff_hot) and a start-up of 1.44 us (ss_cold_hv at 1.62 V,
+which is ss_cold). The least saturation margin in the ramp stack is 26 mV (input cascode,
+ff_hot_lv), against 21 mV at ff_hot. The shrink pair keeps a ratio of at least 2.24 (fs_hot), and
+the loop shrinks, comes to rest, latches and releases at every crossing, with dW from 26.4 to
+38.2 ps. The pedestal stays 1.36 to 1.74 ns above the loop's dead zone, so a zero field counts 39
+to 57.
 
 The comparator's delay is 1.52 to 1.75 ns at ss_cold_hv, sf_cold, sf_hot and ff_hot_rc_high, over
 its 1.5 ns budget as at ss_cold (1.78 ns). The delay is common to both sides, and the pulse error
