@@ -129,8 +129,9 @@ Review of the plan, second round
      - the VREF/R current loop has no stability or start-up check
      - medium
      - project row on its phase margin; start-up takes the later of the two currents
-     - project row ``pm_bias_loop`` (72 / 73 / 71 deg at tt / ss_cold / ff_hot, schematic);
-       row ``ref_startup``. Fixed.
+     - project row ``pm_bias_loop`` (57.0 / 58.0 / 55.8 deg at tt / ss_cold / ff_hot, schematic,
+       double injection, sign-off run of a3fcfbc); row ``ref_startup``. Fixed at the three corners,
+       open at one crossing (X3).
 
 Review of the first cut
 -----------------------

@@ -23,11 +23,13 @@ The datasheet is `doc/datasheet.md`.
 
 ## Status
 
-The last whole sign-off run is `.ci/run` of commit e572808 in a clean clone with an empty HOME:
-7115 s on 8 cores and 930 core-minutes of CPU for the whole machine. `.ci/run` of commit 5842eb5,
-which runs at most one ngspice a core, gave the same figures in 5421 s and 671 core-minutes. Both
-ended SIGNOFF PASS for the
-drawn core and SIGNOFF OPEN for the converter. Every row of the specification is built and met at
+The last whole sign-off run is `.ci/run` of commit a3fcfbc in a clean clone with an empty HOME:
+5784 s on 8 cores and 741 core-minutes of CPU for the whole machine, SIGNOFF PASS for the drawn
+core and SIGNOFF OPEN for the converter. Its bias-loop bench measures by double injection, and
+the pm_bias_loop figures below come from it. Every other row's worst figure and range in that run
+are those of `.ci/run` of commit e572808 (7115 s, 930 core-minutes), which gives the other
+results. `.ci/run` of commit 5842eb5, which runs at most one ngspice a core, gave the same figures
+as e572808 in 5421 s and 671 core-minutes. Every row of the specification is built and met at
 its corners except the trim search bench's three rows (`trim_dw_mid`, `trim_spread`,
 `trim_window`), which stay in `signoff/pending` after three recorded attempts, and the stretch row
 `noise_1mT`. The span to twice full scale and the passive crossing ff, 1.62 V, 85 C with res and
@@ -58,7 +60,7 @@ eight idle cycles in which the blocks settle. Codes are signed counts.
 | ref_startup at 1.62 / 1.98 V (schematic) | <= 10 us | 1.15 / 1.00 | 1.45 / 1.25 | 0.96 / 0.88 |
 | noise_1mT (stretch, .noise estimate, schematic) | <= 16 uT | 61.9 | 75.2 | 53.3 |
 | drift (stretch, model) | <= 10 % | 4.11 | | |
-| pm_bias_loop (project row, schematic) | >= 55 deg | 72.5 | 73.7 | 71.3 |
+| pm_bias_loop (project row, schematic, sign-off run of a3fcfbc) | >= 55 deg | 57.0 | 58.0 | 55.8 |
 | split_fs (project row, schematic, core extracted) | 0.09-0.11 | 0.0967 | 0.0980 | 0.0957 |
 | standby (project row, core extracted) | <= 0.1 uA | 0.035 | | |
 | trim_dw_mid (project row, 10 samples, loop alone) | > 0 ps | -544 .. 368 | -958 .. 684 | not judged |

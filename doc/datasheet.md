@@ -15,8 +15,9 @@ sections 2.2 to 2.4.
 
 The figures below come from the sign-off run of commit e572808 (`.ci/run` in a clean clone with
 an empty HOME: SIGNOFF PASS for the drawn core, SIGNOFF OPEN for the converter, whose open items
-are the loop's trim rows and its span). Each row says whether it comes from the schematic, the
-extracted core or the model. One row comes from a design run, and says so.
+are the loop's trim rows and its span). The bias loop's row comes from the sign-off run of
+a3fcfbc. Each row says whether it comes from the schematic, the extracted core or the model. One
+row comes from a design run, and says so.
 
 ## Block diagram
 
@@ -87,7 +88,7 @@ Across -40 to 85 C the sensitivity moves by up to the drift row's figure.
 | offset before trim, +-10 mT | mean +- 3 sigma, 30 samples, tt and ss_cold | -1.42 mT | | 1.14 mT | +-1.5 mT | schematic | sign-off run of e572808 |
 | offset before trim, +-1 mT | as above | -0.282 mT | | 0.275 mT | +-0.6 mT | schematic | sign-off run of e572808 |
 | amplifier phase margin | both gains, differential and CMFB, three corners | 70.9 deg | | | 55 deg | schematic | sign-off run of e572808 |
-| bias loop phase margin | VREF/R loop, three corners | 71.3 deg | | | 55 deg (project row) | schematic | sign-off run of e572808 |
+| bias loop phase margin | VREF/R loop, double injection, three corners | 55.8 deg | | | 55 deg (project row) | schematic | sign-off run of a3fcfbc |
 | reference start-up | 1 us supply ramp, 1.62 and 1.98 V, three corners | | | 1.45 us | 10 us | schematic | sign-off run of e572808 |
 | transconductor split at full scale | +-100 mV, three corners | 0.0957 | 0.0967 | 0.098 | 0.09 to 0.11 (project row) | schematic, core extracted | sign-off run of e572808 |
 | standby current | EN low, CLK running, 1.8 V, 27 C | | 0.035 uA | | 0.1 uA (project row) | extracted core | sign-off run of e572808 |

@@ -13,5 +13,6 @@ to sit at 0.8 V + VGS(follower) = 1.55 V, hit its top rail and the follower went
 (IR_GM, IR_TDC); the OTA's inputs were swapped to keep the loop negative. The pass device keeps
 0.8 V of VDS at 1.62 V. Dominant pole: 2 pF MIM from the gate line to VDD.
 
-**After** (`benches/bias_loop.sp`, schematic): loop gain at DC 381 / 423 / 293 and phase margin
-72 / 73 / 71 deg at tt / ss_cold / ff_hot, unity gain 18-22 MHz.
+**After** (`benches/bias_loop.sp` by double injection, schematic, sign-off run of a3fcfbc): loop
+gain at DC 381 / 423 / 293 and phase margin 57.0 / 58.0 / 55.8 deg at tt / ss_cold / ff_hot, unity
+gain 21-24 MHz.
