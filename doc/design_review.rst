@@ -280,7 +280,7 @@ Found while fixing the first cut
      - conv10 at +-FS at that crossing, design runs (``doc/notes/crossings.md``): 126 with the
        longer degeneration (D2). Open, no row: the count window is specified at tt.
    * - X3
-     - the bias loop's margin, read 15 to 17 deg high by voltage injection alone, is 52.2 deg at
+     - the bias loop's margin, read 13 to 17 deg high by voltage injection alone, is 52.2 deg at
        ss, 1.98 V, -40 C, res and cap low
      - medium
      - double injection, circuit unchanged
